@@ -1,0 +1,26 @@
+# ============================================================================
+# acf_sedff_recirc_1.py  Columns, gaps and pads of acf_sedff_recirc_1
+# ============================================================================
+
+# Each gap is ('g', width nm, N node, P node, options) and each column is
+# ('c', NMOS, PMOS, options), both named as in the CDL.
+
+U = {'unc': 1}
+islands = [
+  [('g',390,'deb','deb'), ('c','MNDE','MPDE',{'pad':'PL'}), ('g',330,'VGND','VPWR'),
+   ('c','MNED0','MPED0',{'pad':'PH'}), ('g',330,'ned','ped',U), ('c','MNED1','MPED1'), ('g',530,'a','a'),
+   ('c','MNEH1','MPEH1'), ('g',530,'neh','peh',U), ('c','MNEH0','MPEH0',{'pad':'PL'}), ('g',330,'VGND','VPWR'),
+   ('c','MNSE','MPSE',{'pad':'PH'}), ('g',390,'sceb','sceb')],
+  [('g',390,'a','a'), ('c','MNSA','MPSA'), ('g',530,'b','b'), ('c','MNSD1','MPSD1',{'pad':'PH'}),
+   ('g',530,'nsd','psd',U), ('c','MNSD0','MPSD0'), ('g',270,'VGND','VPWR')],
+  [('g',270,'VGND','VPWR'), ('c','MNMC0','MPMC0'), ('g',530,'nmc','pmc',U), ('c','MNMC1','MPMC1',{'pad':'PH'}),
+   ('g',530,'m0','m0'), ('c','MNMF0','MPMF0',{'pad':'PH'}), ('g',530,'nmf','pmf',U), ('c','MNMF1','MPMF1'),
+   ('g',530,'VGND','VPWR'), ('c','MNMI','MPMI',{'pad':'PL'}), ('g',390,'m1','m1')],
+  [('g',390,'Q','Q',{'wide':1}), ('c','MNQ','MPQ',{'pad':'PM'}), ('g',690,'VGND','VPWR'),
+   ('c','MNSC0','MPSC0'), ('g',530,'nsc','psc',U), ('c','MNSC1','MPSC1',{'pad':'PH'}), ('g',530,'s0','s0'),
+   ('c','MNSF0','MPSF0',{'pad':'PH'}), ('g',530,'nsf','psf',U), ('c','MNSF1','MPSF1'), ('g',530,'VGND','VPWR'),
+   ('c','MNSI','MPSI',{'pad':'PL'}), ('g',390,'s1','s1')],
+  [('g',390,'clkp','clkp'), ('c','MNCK1','MPCK1',{'pad':'PH'}), ('g',530,'VGND','VPWR'),
+   ('c','MNCK0','MPCK0',{'pad':'PL'}), ('g',390,'clkn','clkn')],
+]
+breaks = [270, 270, 270, 270]

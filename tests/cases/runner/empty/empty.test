@@ -1,0 +1,5 @@
+# ============================================================================
+# empty.test  A test file that defines no test
+# ============================================================================
+
+package require tcltest
