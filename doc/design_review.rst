@@ -10,7 +10,7 @@ Design Review
 =========
 
 Release one of the acf library holds eight scan-and-enable flip-flops for
-SKY130 that are drawn by hand to abut sky130_fd_sc_hd, characterised by the
+SKY130 that are laid out in Magic to abut sky130_fd_sc_hd, characterised by the
 project's ngspice runs and signed off by signoff. Its study measures which of
 three topologies (recirculating enable mux, merged input stage, local clock
 gate) spends the least energy per clock at 1.8 V inside the 24-bit counter of

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-acf is a SKY130 standard-cell library of low-energy scan-and-enable flip-flops that abut sky130_fd_sc_hd on its 2.72 um rows. Every cell is drawn by hand in Magic and signed off against a hand-written schematic. Release one answers which scan-and-enable topology costs least energy per clock at 1.8 V inside the frequency-to-digital counter of "A Fully-Integrated 71 nW CMOS Temperature Sensor for Low Power Wireless Sensor Nodes" (Section II-D), where most bits spend most clocks with enable low.
+acf is a SKY130 standard-cell library of low-energy scan-and-enable flip-flops that abut sky130_fd_sc_hd on its 2.72 um rows. Every cell is laid out in Magic from a hand-written column placement (Section 3) and signed off against a hand-written schematic. Release one answers which scan-and-enable topology costs least energy per clock at 1.8 V inside the frequency-to-digital counter of "A Fully-Integrated 71 nW CMOS Temperature Sensor for Low Power Wireless Sensor Nodes" (Section II-D), where most bits spend most clocks with enable low.
 
 ## 2. Build
 
