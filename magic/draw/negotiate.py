@@ -10,12 +10,7 @@ import router as R
 def mask(r, shapes, layer, hx, hy):
     m = np.zeros((r.nx, r.ny), dtype=np.int16)
     for s in shapes:
-        if s[0] != layer: continue
-        x0 = s[1] - R.SP[layer] - hx; x1 = s[3] + R.SP[layer] + hx
-        y0 = s[2] - R.SP[layer] - hy; y1 = s[4] + R.SP[layer] + hy
-        ix0 = max(0, int(np.floor(x0 / R.G)) + 1); ix1 = min(r.nx, int(np.ceil(x1 / R.G)))
-        iy0 = max(0, int(np.floor((y0 - r.y0) / R.G)) + 1); iy1 = min(r.ny, int(np.ceil((y1 - r.y0) / R.G)))
-        if ix0 < ix1 and iy0 < iy1: m[ix0:ix1, iy0:iy1] = 1
+        if s[0] == layer: r.stamp(m, s, layer, hx, hy)
     return m
 
 def astar(r, net, src, dst, blk, vblk, pen, vpen):
