@@ -6,6 +6,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CELLS   := acf_sedff_recirc_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
 CONFIG  := signoff/acf.toml
 PENDING := signoff/pending
 
@@ -15,9 +16,15 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 # acf_sedff_recirc_1 lies in cells/sedff_recirc/
 family = $(patsubst %_$(lastword $(subst _, ,$(1))),%,$(patsubst acf_%,%,$(1)))
 
-GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-LEF   := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
-SPICE := $(foreach cell,$(CELLS),build/magic/$(cell).spice)
+GDS       := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+LEF       := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+SPICE     := $(foreach cell,$(CELLS),build/magic/$(cell).spice)
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+LIBERTY   := $(foreach corner,$(CORNERS),build/lib/acf__$(corner).lib)
+VERILOG   := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+CHAR      := $(wildcard char/*.tcl)
+
+.SECONDEXPANSION:
 
 .PHONY: all views extract lib verilog block signoff study refresh test
 
@@ -47,14 +54,71 @@ endef
 
 $(foreach cell,$(CELLS),$(eval $(call views_rule,$(cell))))
 
-extract:
-	signoff extract $(CONFIG)
+# ----------------------------------------------------------------------------
+# Sign-off netlists
+# ----------------------------------------------------------------------------
+
+extract: $(EXTRACTED)
+
+define extract_rule
+build/extracted/$(1).spice: cells/$(call family,$(1))/$(1).mag cells/$(call family,$(1))/$(1).cdl $(CONFIG)
+	@mkdir -p build/log
+	@rm -f $$@
+	signoff extract $(CONFIG) $(1) >build/log/extract_$(1).log 2>&1 \
+	    || { cat build/log/extract_$(1).log >&2; exit 1; }
+	@test -s $$@ || { echo "extract: $$@ was not written" >&2; exit 1; }
+endef
+
+$(foreach cell,$(CELLS),$(eval $(call extract_rule,$(cell))))
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+# One job is one cell at one corner, in one ngspice process on one core.
+lib: $(LIBERTY)
+
+define job_rule
+build/char/$(2)/$(1)/cell.lib: build/extracted/$(1).spice build/lef/$(1).lef $(CHAR)
+	@mkdir -p build/log
+	@rm -f $$@
+	tclsh char/characterise.tcl $(1) $(2) build/extracted/$(1).spice build/lef/$(1).lef build/char/$(2)/$(1) \
+	    >build/log/char_$(2)_$(1).log 2>&1 || { tail -n 5 build/log/char_$(2)_$(1).log >&2; exit 1; }
+	@cat build/char/$(2)/$(1)/job.txt
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call job_rule,$(cell),$(corner)))))
+
+# The same job run a second time, in parallel with the library, for the
+# repeatability test
+REPEAT := build/repeat/tt_025C_1v80/acf_sedff_recirc_1/cell.lib
+
+$(REPEAT): build/extracted/acf_sedff_recirc_1.spice build/lef/acf_sedff_recirc_1.lef $(CHAR)
+	@mkdir -p build/log
+	@rm -f $@
+	tclsh char/characterise.tcl acf_sedff_recirc_1 tt_025C_1v80 build/extracted/acf_sedff_recirc_1.spice \
+	    build/lef/acf_sedff_recirc_1.lef $(dir $@) >build/log/char_repeat.log 2>&1 \
+	    || { tail -n 5 build/log/char_repeat.log >&2; exit 1; }
+	@cat $(dir $@)job.txt
+
+build/lib/acf__%.lib: $$(foreach cell,$$(CELLS),build/char/%/$$(cell)/cell.lib) char/library.tcl char/liberty.tcl
+	tclsh char/library.tcl $* $@ $(foreach cell,$(CELLS),build/char/$*/$(cell)/cell.lib)
+
+# ----------------------------------------------------------------------------
+# Verilog
+# ----------------------------------------------------------------------------
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/acf__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl
+	@mkdir -p build/verilog
+	tclsh char/verilog.tcl $< $* $@
 
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-lib verilog block study:
+block study:
 	@echo "make $@: this part of the build is not written yet" >&2
 	@exit 1
 
@@ -64,7 +128,7 @@ lib verilog block study:
 
 # The verdict is printed again after the pending list so that it stays the
 # last line on the console.
-signoff: views
+signoff: views lib verilog
 	@mkdir -p build/log
 	@echo "signoff run $(CONFIG)"; \
 	signoff run $(CONFIG) 2>&1 | tee build/log/signoff.log; \
@@ -80,13 +144,18 @@ signoff: views
 # Committed views
 # ----------------------------------------------------------------------------
 
-refresh: $(LEF)
+refresh: $(LEF) $(LIBERTY) $(VERILOG)
+	@mkdir -p lib
 	set -e; $(foreach cell,$(CELLS),cp build/lef/$(cell).lef cells/$(call family,$(cell))/$(cell).lef;)
+	set -e; $(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(call family,$(cell))/$(cell).v;)
+	set -e; $(foreach corner,$(CORNERS),cp build/lib/acf__$(corner).lib lib/acf__$(corner).lib;)
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test:
+# One test compares a characterisation job run twice, so both runs come
+# first.
+test: lib verilog $(REPEAT)
 	tclsh tests/run.tcl
 	$(MAKE) signoff

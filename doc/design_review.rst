@@ -34,8 +34,8 @@ One Architecture, Section 2.
 The findings are listed below with the fix now in the release-one
 architecture (its section in parentheses) and the test or run that covers
 each. Steps are those of the order of work in the release-one architecture,
-Section 14. Finding 10 is covered from step 1, and every other test or run in
-the table is planned.
+Section 14. Finding 10 is covered from step 1 and findings 1, 3, 5, 8 and 11
+from step 2. The other tests and runs in the table are planned.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +57,15 @@ the table is planned.
        settled run serves each pair of slews. A job is budgeted at
        3 core-minutes and the CI budget is counted in core-minutes
        (Sections 5 and 12).
-     - Planned for step 2. Every characterisation job prints its time and
-       transient count. A unit test feeds the search a known push-out curve
-       and counts its steps, and a curve that needs a 13th step must fail.
+     - From step 2. Every characterisation job prints its wall time and
+       transient count in CI. The tests search-pushout-closes,
+       search-pushout-far-seed and search-twelve-steps feed the search known
+       curves and count its steps, and search-thirteenth-step must fail.
+       Still open: in the make lib run of step 2 on the 8-core machine, the
+       jobs of acf_sedff_recirc_1 took 350 s (tt_025C_1v80, 2626
+       transients) and 369 s (ss_100C_1v60, 2671 transients), about twice
+       the 3 core-minutes budgeted, so the recount of Section 12 passes
+       50 minutes on 2 cores and is returned to the architects.
    * - 2
      - The e_high cross-check added only the CLK to Q arc and the load's
        C V\ :sup:`2`. For the kit's sdfxtp_1 the bench counts about 78 fJ a
@@ -67,7 +73,7 @@ the table is planned.
      - high
      - The estimate adds every Liberty energy of one cycle once, with the
        load charged on half the cycles (Section 11).
-     - Planned for step 6. The e_high cross-check on the first acf cell, and
+     - Planned for step 5. The e_high cross-check on the first acf cell, and
        a test in which the load counted on both edges must fail.
    * - 3
      - A setup search tries an offset shorter than the true setup. Q never
@@ -79,9 +85,10 @@ the table is planned.
        excursion of Q. A missing clock-to-Q fails an offset only when the bit
        is wrong. Where Q must hold, an offset passes when the bit is right and
        Q stays within 10 % of its rail (Section 5).
-     - Planned for step 2. tcltest cases with a deck in which Q never switches
-       and with the DE leg in which Q must hold, and the arcs check of signoff
-       on DE.
+     - From step 2. The tests judge-no-switch and judge-wrong-bit (Q never
+       switches), judge-hold-within, judge-hold-past and judge-hold-high-rail
+       (the DE legs in which Q must hold), cases-select-pin, and the arcs
+       check of signoff on the setup and hold of DE.
    * - 4
      - Counter benches at a 40 ns period for 70 cycles would cost about
        14 minutes of one core each, 60 core-minutes for five. With the cell benches the
@@ -91,7 +98,7 @@ the table is planned.
        one bench for each counter. Cell benches use 2 warm-up and 8 measured
        cycles, and the timing bench runs only for the kit's cells and one acf
        cross-check (Sections 9 and 12).
-     - Planned for step 6. CI prints the time of each bench from the signoff
+     - Planned for steps 5 and 7. CI prints the time of each bench from the signoff
        log, and the budget is recounted from those times.
    * - 5
      - A gated cell spends about 26 fJ on a clock with DE and SCE low and
@@ -101,8 +108,9 @@ the table is planned.
      - Every enable cell has two CLK internal-power entries, one with the
        enable false and one with it true. e_low is compared with the first
        (Section 5).
-     - Planned for step 2. The arcs check of signoff on both conditional CLK
-       entries, and in step 6 the e_low cross-check on the gated cell.
+     - From step 2. The arcs check of signoff on the conditional CLK entries
+       of acf_sedff_recirc_1 ("!DE&!SCE", "DE&!SCE" and "SCE"). Planned for
+       step 5: the e_low cross-check on the gated cell.
    * - 6
      - The counter model added the whole energy of the clock driver, but
        e_high and e_low already hold the charge of each CLK pin. For the kit's
@@ -111,7 +119,7 @@ the table is planned.
      - medium
      - The driver term holds only the driver's internal energy and the
        C V\ :sup:`2` of the clock wire (Section 9).
-     - Planned for step 6. The counter model against the transistor-level
+     - Planned for step 7. The counter model against the transistor-level
        counter, and a test in which the pin charge counted twice must fail.
    * - 7
      - The window closes and the sensor stops the oscillator. CLR then never
@@ -123,7 +131,7 @@ the table is planned.
        a window opens, so the oscillator enable of the sensor includes CLR.
        The port description states that CLR does nothing with the oscillator
        stopped (Section 7).
-     - Planned for step 6. A counter-bench case that clears from an arbitrary
+     - Planned for step 3. A counter testbench case that clears from an arbitrary
        state with the clock running.
    * - 8
      - With SCE low, SCD only moves the gate of a mux leg that is off. In the
@@ -135,8 +143,10 @@ the table is planned.
        input stage, with the leakage over the same window subtracted. A
        figure that signoff still cannot resolve gets a 'tool:' row, and the
        project's energy test stands in (Section 5).
-     - Planned for step 2. The arcs check of signoff on every pin, and the
-       project's energy test for any pin under a 'tool:' row.
+     - From step 2. The arcs check of signoff on the energy of every pin of
+       acf_sedff_recirc_1, each taken in the state written in its when
+       condition. Planned for step 5: the project's energy test for any pin
+       under a 'tool:' row.
    * - 9
      - SCAN_EN reached every bit unsynchronised. A gated bit needs 0.13 ns of
        SCE setup and a recirc bit 0.28 ns, so SCAN_EN rising 0.2 ns before an
@@ -145,7 +155,7 @@ the table is planned.
      - low
      - SCAN_EN passes a two-stage synchroniser like WINDOW and CLR
        (Section 7).
-     - Planned for step 6. A counter-bench case that shifts a held count out
+     - Planned for step 3. A counter testbench case that shifts a held count out
        through SCAN_OUT.
    * - 10
      - A poly contact drawn 0.155 um from a side edge brings npc to 0.055 um
@@ -167,8 +177,10 @@ the table is planned.
      - The characteriser is bit-reproducible (fixed decks and options, one
        thread, no seed from the clock), so the rebuilt Liberty and Verilog
        equal the committed ones (Section 5).
-     - Planned for step 2. A unit test that runs one characterisation job
-       twice and requires identical Liberty, and the rebuilt check of signoff.
+     - From step 2. The test job-repeatable runs the tt_025C_1v80 job of
+       acf_sedff_recirc_1 again and requires a cell group equal to the byte,
+       and the rebuilt check of signoff compares the committed Liberty and
+       Verilog with the rebuilt ones.
 
 4. Open Cases
 =============
@@ -198,7 +210,7 @@ planned cases that will cover them.
      - CLK must run at least three edges after WINDOW falls before COUNT is
        read or the clock stops, and the oscillator enable of the sensor
        covers those edges.
-     - Planned for step 6. A counter-bench case that stops and restarts the
+     - Planned for step 3. A counter testbench case that stops and restarts the
        clock. Not built yet.
    * - 13
      - SCAN_EN is asynchronous and passes two flip-flops, so SE rises after
@@ -209,5 +221,5 @@ planned cases that will cover them.
      - SE is brought out as the output SCAN_ACTIVE. The first serial bit
        (Q_23) is SCAN_OUT sampled at the first CLK edge with SCAN_ACTIVE
        high.
-     - Planned for step 6. A counter-bench case that raises SCAN_EN close to
+     - Planned for step 3. A counter testbench case that raises SCAN_EN close to
        a clock edge, run at both settling outcomes. Not built yet.

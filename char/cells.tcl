@@ -1,0 +1,201 @@
+# ============================================================================
+# cells.tcl  Cell functions, states and corners for the characteriser
+# ============================================================================
+
+namespace eval cells {}
+
+# ----------------------------------------------------------------------------
+# Families
+# ----------------------------------------------------------------------------
+
+# Each family gives the pins in port order, the Liberty next state, the
+# states in which the clock and every data pin are measured, and the nodes
+# that hold the stored bit (for the leakage operating points).
+#
+# A state value is 0, 1, Q or !Q, where Q is the stored bit before the edge.
+
+proc cells::family {cell} {
+    if {[regexp {^acf_(sedff)_(?:recirc|merged|gated)_([12])$} $cell -> family drive]
+        || [regexp {^acf_(dff|edff)_([12])$} $cell -> family drive]} {
+        return [list $family $drive]
+    }
+    error "no family is known for the cell '$cell'"
+}
+
+proc cells::describe {cell} {
+    lassign [family $cell] family drive
+
+    set loads {0.0005 0.0013 0.0035 0.0093 0.0245 0.0647}
+    if {$drive == 2} {
+        set doubled {}
+        foreach load $loads {
+            lappend doubled [expr {2 * $load}]
+        }
+        set loads $doubled
+    }
+
+    switch -- $family {
+        sedff {
+            set description [dict create \
+                inputs     {CLK D DE SCD SCE} \
+                next_state "(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)" \
+                expression {$SCE ? $SCD : ($DE ? $D : $Q)} \
+                data_path  {DE 1 SCE 0 SCD 0} \
+                clock_states {
+                    {!DE&!SCE {DE 0 SCE 0 D !Q SCD !Q}}
+                    {DE&!SCE  {DE 1 SCE 0 D Q SCD !Q}}
+                    {SCE      {DE 0 SCE 1 D !Q SCD Q}}
+                } \
+                pin_states {
+                    D   {!SCE&DE     {DE 1 SCE 0 SCD 0}}
+                    DE  {!SCE&D&!Q   {SCE 0 D 1 SCD 0}}
+                    SCD {SCE         {DE 0 SCE 1 D 0}}
+                    SCE {!DE&SCD&!Q  {DE 0 D 0 SCD 1}}
+                } \
+                test_cell {
+                    next_state "(D&DE) | (IQ&!DE)"
+                    scan_in    SCD
+                    scan_enable SCE
+                }]
+        }
+        edff {
+            set description [dict create \
+                inputs     {CLK D DE} \
+                next_state "(D&DE) | (IQ&!DE)" \
+                expression {$DE ? $D : $Q} \
+                data_path  {DE 1} \
+                clock_states {
+                    {!DE {DE 0 D !Q}}
+                    {DE  {DE 1 D Q}}
+                } \
+                pin_states {
+                    D   {DE    {DE 1}}
+                    DE  {D&!Q  {D 1}}
+                } \
+                test_cell {}]
+        }
+        dff {
+            set description [dict create \
+                inputs     {CLK D} \
+                next_state "D" \
+                expression {$D} \
+                data_path  {} \
+                clock_states {
+                    {"" {D Q}}
+                } \
+                pin_states {
+                    D   {"" {}}
+                } \
+                test_cell {}]
+        }
+    }
+
+    # The recirculating and merged cores share node names. The stored bit
+    # sits in the slave (s0 follows Q) and, while CLK is high, in the master.
+    dict set description state_nodes {m0 Q m1 !Q s0 Q s1 !Q}
+
+    dict set description cell    $cell
+    dict set description family  $family
+    dict set description drive   $drive
+    dict set description loads   $loads
+    dict set description clock   CLK
+    dict set description output  Q
+    dict set description ports   [concat [dict get $description inputs] {VGND VNB VPB VPWR Q}]
+    return $description
+}
+
+# ----------------------------------------------------------------------------
+# Function
+# ----------------------------------------------------------------------------
+
+# values: pin -> 0 or 1, with Q the stored bit. Returns the next state.
+proc cells::next_state {description values} {
+    dict for {name value} $values {
+        set $name $value
+    }
+    foreach pin [dict get $description inputs] {
+        if {![info exists $pin] && $pin ne "CLK"} {
+            error "next_state: no value for $pin"
+        }
+    }
+    return [expr [dict get $description expression] ? 1 : 0]
+}
+
+# Turns a state (values 0, 1, Q, !Q) into levels for a stored bit.
+proc cells::resolve {state stored} {
+    set levels [dict create]
+    dict for {pin value} $state {
+        switch -- $value {
+            0 - 1   {dict set levels $pin $value}
+            Q       {dict set levels $pin $stored}
+            !Q      {dict set levels $pin [expr {!$stored}]}
+            default {error "unknown state value '$value' for $pin"}
+        }
+    }
+    return $levels
+}
+
+# ----------------------------------------------------------------------------
+# Sensitised states for constraints
+# ----------------------------------------------------------------------------
+
+# For a pin, an edge (rise or fall) and a kind (setup or hold), returns the
+# cases in which the pin decides the stored bit, one for each level that can
+# be stored: {level stored sides expected toggles}. A case in which Q toggles
+# is preferred, because its clock-to-Q push-out can be searched. sides lists
+# every state of the other pins that gives that case, because pins that the
+# function ignores still move charge in the cell and can lengthen the limit.
+proc cells::constraint_cases {description pin edge kind} {
+    set others {}
+    foreach name [dict get $description inputs] {
+        if {$name ne "CLK" && $name ne $pin} {
+            lappend others $name
+        }
+    }
+    set before [expr {$edge eq "rise" ? 0 : 1}]
+    set after  [expr {!$before}]
+    set captured [expr {$kind eq "setup" ? $after : $before}]
+    set missed   [expr {!$captured}]
+
+    set count [llength $others]
+    set cases {}
+    foreach level {0 1} {
+        set found [dict create]
+        foreach stored {0 1} {
+            for {set code 0} {$code < (1 << $count)} {incr code} {
+                set side [dict create]
+                for {set i 0} {$i < $count} {incr i} {
+                    dict set side [lindex $others $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+                }
+                set values [dict merge $side [dict create Q $stored]]
+                set right [next_state $description [dict merge $values [dict create $pin $captured]]]
+                set wrong [next_state $description [dict merge $values [dict create $pin $missed]]]
+                if {$right != $level || $right == $wrong} {
+                    continue
+                }
+                dict lappend found $stored $side
+            }
+        }
+        set toggling [expr {!$level}]
+        if {[dict exists $found $toggling]} {
+            lappend cases [list $level $toggling [dict get $found $toggling] $level 1]
+        } elseif {[dict exists $found $level]} {
+            lappend cases [list $level $level [dict get $found $level] $level 0]
+        }
+    }
+    return $cases
+}
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# A corner is named as the kit's Liberty files end: tt_025C_1v80.
+proc cells::corner {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> process minus degrees volts hundredths]} {
+        error "'$name' is not a corner name such as tt_025C_1v80"
+    }
+    set temp [expr {[scan $degrees %d] * ($minus eq "n" ? -1 : 1)}]
+    set vdd  [expr {$volts + [scan $hundredths %d] / 100.0}]
+    return [dict create name $name process $process temp $temp vdd $vdd]
+}

@@ -1,0 +1,902 @@
+# ============================================================================
+# characterise.tcl  One cell at one corner, ngspice to a Liberty cell group
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here cells.tcl]
+source [file join $here wave.tcl]
+source [file join $here search.tcl]
+source [file join $here ngspice.tcl]
+source [file join $here liberty.tcl]
+
+namespace eval char {
+    variable slews       {0.01 0.023 0.053 0.122 0.282 0.651 1.5}
+    variable constraint_slews {0.01 0.5 1.5}
+    variable side_slew   0.05
+    variable step        0.02
+    variable maximum_step 0.05
+    variable searches    {}
+    variable shapes      {}
+}
+
+proc char::fail {message} {
+    variable job
+    error "[dict get $job cell] at [dict get $job corner]: $message"
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+proc char::write_deck {path description corner netlist models} {
+    set vdd [dict get $corner vdd]
+    set lines {}
+    lappend lines "* [dict get $description cell] at [dict get $corner name]"
+    lappend lines ".lib \"$models\" [dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=$vdd bit=0"
+    lappend lines ".include \"$netlist\""
+    set ports {}
+    foreach port [dict get $description ports] {
+        lappend ports [string tolower $port]
+    }
+    lappend lines "xdut $ports [dict get $description cell]"
+    lappend lines "vvgnd vgnd 0 0"
+    lappend lines "vvnb vnb 0 0"
+    lappend lines "vvpb vpb 0 $vdd"
+    lappend lines "vvpwr vpwr 0 $vdd"
+    foreach pin [dict get $description inputs] {
+        set name [string tolower $pin]
+        lappend lines "v$name $name 0 pwl(0 0 1 0)"
+    }
+    lappend lines "cload q 0 1f"
+
+    # The stored bit for the leakage operating points
+    set sets {}
+    dict for {node polarity} [dict get $description state_nodes] {
+        set value [expr {$polarity eq "Q" ? "{vdd*bit}" : "{vdd-vdd*bit}"}]
+        lappend sets "v(xdut.$node)=$value"
+    }
+    lappend sets "v(q)={vdd*bit}"
+    lappend lines ".nodeset [join $sets { }]"
+    lappend lines ".option klu method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
+    lappend lines ".end"
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# pins: pin -> {start events}; every input not named is held at 0.
+proc char::sources {pins} {
+    variable job
+    set vdd [dict get $job vdd]
+    set commands {}
+    foreach pin [dict get $job description inputs] {
+        set start 0
+        set events {}
+        if {[dict exists $pins $pin]} {
+            lassign [dict get $pins $pin] start events
+        }
+        if {[llength $events] == 0} {
+            set points [list 0 [expr {$start * $vdd}] 1 [expr {$start * $vdd}]]
+        } else {
+            set points [wave::pwl $start $events $vdd]
+        }
+        lappend commands "alter @v[string tolower $pin]\[pwl\] = \[ [join $points { }] \]"
+    }
+    return $commands
+}
+
+proc char::supply_power {} {
+    return "-(v(vpwr)*i(vvpwr) + v(vpb)*i(vvpb))"
+}
+
+proc char::run {pins load stop measures} {
+    variable job
+    variable step
+    variable maximum_step
+    set setup [sources $pins]
+    lappend setup "alter cload = [format %.6g [expr {$load * 1e-12}]]"
+    set results [ngspice::transient [dict get $job session] $setup \
+        [expr {$step * 1e-9}] [expr {$stop * 1e-9}] [expr {$maximum_step * 1e-9}] \
+        $measures [list power [supply_power]]]
+    return $results
+}
+
+proc char::ns {value} {
+    return [format %.6g [expr {$value * 1e-9}]]
+}
+
+# Measure texts
+proc char::delay_measure {from direction} {
+    variable job
+    set half [expr {[dict get $job vdd] / 2.0}]
+    return "trig v(clk) val=$half td=[ns $from] rise=1 targ v(q) val=$half td=[ns $from] $direction=1"
+}
+
+proc char::slew_measure {from direction} {
+    variable job
+    set vdd [dict get $job vdd]
+    set low  [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    if {$direction eq "rise"} {
+        return "trig v(q) val=$low td=[ns $from] rise=1 targ v(q) val=$high td=[ns $from] rise=1"
+    }
+    return "trig v(q) val=$high td=[ns $from] fall=1 targ v(q) val=$low td=[ns $from] fall=1"
+}
+
+proc char::energy_measure {from to} {
+    return "integ power from=[ns $from] to=[ns $to]"
+}
+
+proc char::level_measure {at} {
+    return "find v(q) at=[ns $at]"
+}
+
+proc char::require {results names context} {
+    foreach name $names {
+        if {![dict exists $results $name]} {
+            fail "$context: ngspice did not measure $name"
+        }
+    }
+}
+
+# Stored bit from a level of Q, which must be near a rail.
+proc char::bit {volts context} {
+    variable job
+    set vdd [dict get $job vdd]
+    if {$volts > 0.9 * $vdd} {
+        return 1
+    }
+    if {$volts < 0.1 * $vdd} {
+        return 0
+    }
+    fail "$context: Q is at $volts V, between the rails"
+}
+
+# Energy of a window less the cell's mean leakage over it, in fJ. The
+# leakage comes from the operating points, because the supply current in a
+# transient is not quiet for microseconds after an edge.
+proc char::window_energy {results name from to} {
+    variable job
+    set energy [dict get $results $name]
+    set leak [expr {[dict get $job leakage] * 1e-9}]
+    return [expr {($energy - $leak * ($to - $from) * 1e-9) * 1e15}]
+}
+
+# ----------------------------------------------------------------------------
+# Clock-to-Q, its energy and the enabled clock
+# ----------------------------------------------------------------------------
+
+# Clock edges rise every 10 ns from 2 ns. D rises before the third edge and
+# falls before the fifth, so Q holds at 0, rises, holds at 1 and falls.
+proc char::arc_run {slew load} {
+    variable job
+    variable side_slew
+    set description [dict get $job description]
+    set vdd [dict get $job vdd]
+
+    set clock_events {}
+    foreach edge {2 12 22 32 42} {
+        lappend clock_events [list $edge 1 $slew] [list [expr {$edge + 5}] 0 $slew]
+    }
+    set pins [dict create CLK [list 0 $clock_events]]
+    dict for {pin level} [dict get $description data_path] {
+        dict set pins $pin [list $level {}]
+    }
+    dict set pins D [list 0 [list [list 19.5 1 $side_slew] [list 39.5 0 $side_slew]]]
+
+    set measures [list \
+        rise_delay [delay_measure 21 rise] rise_slew [slew_measure 21 rise] \
+        fall_delay [delay_measure 41 fall] fall_slew [slew_measure 41 fall] \
+        q1 [level_measure 19] q2 [level_measure 29] q3 [level_measure 39] q4 [level_measure 49]]
+    foreach edge {12 22 32 42} {
+        lappend measures e${edge}r [energy_measure [expr {$edge - 2}] [expr {$edge + 3}]]
+        lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 7}]]
+    }
+    set results [run $pins $load 49.5 $measures]
+    set context "clock-to-Q run at slew $slew ns and load $load pF"
+    require $results [dict keys [dict create {*}$measures]] $context
+
+    set levels {}
+    foreach name {q1 q2 q3 q4} {
+        lappend levels [bit [dict get $results $name] $context]
+    }
+    if {$levels ne {0 1 1 0}} {
+        fail "$context: Q went through $levels where 0 1 1 0 was expected"
+    }
+
+    set energy [dict create]
+    foreach edge {12 22 32 42} {
+        dict set energy ${edge}r [window_energy $results e${edge}r [expr {$edge - 2}] [expr {$edge + 3}]]
+        dict set energy ${edge}f [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 7}]]
+    }
+    set held_low  [expr {[dict get $energy 12r] + [dict get $energy 12f]}]
+    set held_high [expr {[dict get $energy 32r] + [dict get $energy 32f]}]
+    set load_energy [expr {$load * 1e-12 * $vdd * $vdd * 1e15}]
+    set rise_energy [expr {[dict get $energy 22r] + [dict get $energy 22f] - $held_low - $load_energy}]
+    set fall_energy [expr {[dict get $energy 42r] + [dict get $energy 42f] - $held_high}]
+
+    return [dict create \
+        rise_delay [expr {[dict get $results rise_delay] * 1e9}] \
+        fall_delay [expr {[dict get $results fall_delay] * 1e9}] \
+        rise_slew  [expr {[dict get $results rise_slew] * 1e9}] \
+        fall_slew  [expr {[dict get $results fall_slew] * 1e9}] \
+        rise_energy $rise_energy fall_energy $fall_energy]
+}
+
+# ----------------------------------------------------------------------------
+# Clock energy with Q unchanged, and the clock pin's charge
+# ----------------------------------------------------------------------------
+
+# Q is stored at 0 on the first edge; the side pins then take the state and
+# the next two edges are measured and averaged.
+proc char::clock_run {slew state} {
+    variable job
+    variable side_slew
+    set description [dict get $job description]
+
+    set clock_events {}
+    foreach edge {2 12 22} {
+        lappend clock_events [list $edge 1 $slew] [list [expr {$edge + 5}] 0 $slew]
+    }
+    set pins [dict create CLK [list 0 $clock_events]]
+    set levels [cells::resolve $state 0]
+    set initial [dict merge [dict get $description data_path] [dict create D 0]]
+    foreach pin [dict get $description inputs] {
+        if {$pin eq "CLK"} {
+            continue
+        }
+        set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
+        set target [expr {[dict exists $levels $pin] ? [dict get $levels $pin] : $start}]
+        dict set pins $pin [list $start [list [list 9.5 $target $side_slew]]]
+    }
+
+    set measures [list q1 [level_measure 19] q2 [level_measure 29.4]]
+    foreach edge {12 22} {
+        lappend measures e${edge}r [energy_measure [expr {$edge - 2}] [expr {$edge + 3}]]
+        lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 7}]]
+        lappend measures c${edge}r "integ i(vclk) from=[ns [expr {$edge - 2}]] to=[ns [expr {$edge + 3}]]"
+        lappend measures c${edge}f "integ i(vclk) from=[ns [expr {$edge + 3}]] to=[ns [expr {$edge + 7}]]"
+    }
+    set results [run $pins 0.0005 29.5 $measures]
+    set context "clock energy run at slew $slew ns in state $state"
+    require $results [dict keys [dict create {*}$measures]] $context
+    foreach name {q1 q2} {
+        if {[bit [dict get $results $name] $context] != 0} {
+            fail "$context: Q changed where it must hold"
+        }
+    }
+
+    set vdd [dict get $job vdd]
+    set rise 0.0
+    set fall 0.0
+    set rise_charge 0.0
+    set fall_charge 0.0
+    foreach edge {12 22} {
+        set rise [expr {$rise + 0.5 * [window_energy $results e${edge}r [expr {$edge - 2}] [expr {$edge + 3}]]}]
+        set fall [expr {$fall + 0.5 * [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 7}]]}]
+        set rise_charge [expr {$rise_charge - 0.5 * [dict get $results c${edge}r]}]
+        set fall_charge [expr {$fall_charge + 0.5 * [dict get $results c${edge}f]}]
+    }
+    return [dict create rise_energy $rise fall_energy $fall \
+        rise_capacitance [expr {$rise_charge / $vdd * 1e12}] \
+        fall_capacitance [expr {$fall_charge / $vdd * 1e12}]]
+}
+
+# ----------------------------------------------------------------------------
+# Data pin energy and capacitance
+# ----------------------------------------------------------------------------
+
+# CLK stays low after the first edge, so every pin toggles the master while
+# Q holds. Each pin has 20 ns: the side pins settle, then it rises at 5 ns
+# and falls at 12 ns into its slot.
+proc char::pin_run {slew} {
+    variable job
+    variable side_slew
+    set description [dict get $job description]
+
+    set pins [dict create CLK [list 0 [list [list 2 1 $side_slew] [list 7 0 $side_slew]]]]
+    set current [dict merge [dict create] [dict get $description data_path]]
+    dict set current D 0
+    set events [dict create]
+    foreach pin [dict get $description inputs] {
+        if {$pin ne "CLK"} {
+            dict set events $pin {}
+        }
+    }
+
+    set measures [list]
+    set slot 10
+    set slots {}
+    dict for {pin entry} [dict get $description pin_states] {
+        lassign $entry when state
+        set levels [dict merge [cells::resolve $state 0] [dict create $pin 0]]
+        dict for {name level} $levels {
+            set old [expr {[dict exists $current $name] ? [dict get $current $name] : 0}]
+            if {$level != $old} {
+                dict lappend events $name [list [expr {$slot + 1}] $level $side_slew]
+            }
+            dict set current $name $level
+        }
+        dict lappend events $pin [list [expr {$slot + 5}] 1 $slew] [list [expr {$slot + 12}] 0 $slew]
+        dict set current $pin 0
+
+        set name [string tolower $pin]
+        lappend measures ${name}_er [energy_measure [expr {$slot + 3}] [expr {$slot + 10}]]
+        lappend measures ${name}_ef [energy_measure [expr {$slot + 10}] [expr {$slot + 17}]]
+        lappend measures ${name}_cr "integ i(v$name) from=[ns [expr {$slot + 3}]] to=[ns [expr {$slot + 10}]]"
+        lappend measures ${name}_cf "integ i(v$name) from=[ns [expr {$slot + 10}]] to=[ns [expr {$slot + 17}]]"
+        lappend measures ${name}_q [level_measure [expr {$slot + 19}]]
+        lappend slots $pin $slot
+        incr slot 20
+    }
+
+    set initial [dict merge [dict get $description data_path] [dict create D 0]]
+    dict for {pin list} $events {
+        set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
+        dict set pins $pin [list $start $list]
+    }
+    set results [run $pins 0.0005 $slot $measures]
+    set context "data pin run at slew $slew ns"
+    require $results [dict keys [dict create {*}$measures]] $context
+
+    set vdd [dict get $job vdd]
+    set figures [dict create]
+    foreach {pin slot} $slots {
+        set name [string tolower $pin]
+        if {[bit [dict get $results ${name}_q] $context] != 0} {
+            fail "$context: Q changed while $pin toggled with CLK low"
+        }
+        dict set figures $pin rise_energy [window_energy $results ${name}_er [expr {$slot + 3}] [expr {$slot + 10}]]
+        dict set figures $pin fall_energy [window_energy $results ${name}_ef [expr {$slot + 10}] [expr {$slot + 17}]]
+        dict set figures $pin rise_capacitance [expr {-[dict get $results ${name}_cr] / $vdd * 1e12}]
+        dict set figures $pin fall_capacitance [expr {[dict get $results ${name}_cf] / $vdd * 1e12}]
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+# Operating points with the stored bit set through the deck's nodesets.
+# Every source counts, wells and inputs included.
+proc char::leakage {} {
+    variable job
+    set description [dict get $job description]
+    set session [dict get $job session]
+    set vdd [dict get $job vdd]
+    set inputs [dict get $description inputs]
+    set count [llength $inputs]
+
+    set currents {i(vvpwr) i(vvpb) i(vvgnd) i(vvnb)}
+    set voltages [list $vdd $vdd 0 0]
+    foreach pin $inputs {
+        lappend currents "i(v[string tolower $pin])"
+    }
+
+    set states {}
+    foreach stored {0 1} {
+        ngspice::command $session [list "alterparam bit=$stored" "reset"]
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set commands {}
+            set when {}
+            set levels {}
+            for {set i 0} {$i < $count} {incr i} {
+                set pin [lindex $inputs $i]
+                set level [expr {($code >> ($count - 1 - $i)) & 1}]
+                lappend levels $level
+                lappend commands "alter v[string tolower $pin] dc=[expr {$level * $vdd}]"
+                lappend when [expr {$level ? $pin : "!$pin"}]
+            }
+            lappend when [expr {$stored ? "Q" : "!Q"}]
+            lappend commands "op" "print v(q) [join $currents { }]" "destroy all"
+            set lines [ngspice::command $session $commands]
+            set values [dict create]
+            foreach line $lines {
+                if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+                    if {![string is double -strict $value]} {
+                        fail "leakage: unreadable value in '$line'"
+                    }
+                    dict set values $name $value
+                }
+            }
+            set context "leakage state [join $when &]"
+            foreach name [concat v(q) $currents] {
+                if {![dict exists $values $name]} {
+                    fail "$context: ngspice printed no $name"
+                }
+            }
+            if {[bit [dict get $values v(q)] $context] != $stored} {
+                fail "$context: the operating point lost the stored bit"
+            }
+            set power 0.0
+            foreach current $currents volts [concat $voltages $levels] {
+                set power [expr {$power - $volts * [dict get $values $current]}]
+            }
+            lappend states [list [join $when &] [expr {$power * 1e9}]]
+        }
+    }
+    dict set job stored 1
+    return $states
+}
+
+# ----------------------------------------------------------------------------
+# Constraint runs
+# ----------------------------------------------------------------------------
+
+# A run starts from the operating point, where the deck's nodesets hold the
+# stored bit in the slave (and, with CLK high, in the master) and the other
+# pins sit at the case's levels, so no first edge is needed. The first ramp
+# starts at 0.3 ns and the run ends 2.5 ns after the edge under test, with
+# CLK still high, where the stored bit is read. Only the gap between the data
+# edge and the clock edge depends on the offset.
+namespace eval char {
+    variable lead 0.3
+    variable tail 2.5
+}
+
+proc char::store {bit} {
+    variable job
+    if {![dict exists $job stored] || [dict get $job stored] != $bit} {
+        ngspice::command [dict get $job session] [list "alterparam bit=$bit" "reset"]
+        dict set job stored $bit
+    }
+}
+
+# Times of the clock edge and the data edge for an offset, both as late as
+# their ramps need and no later.
+proc char::edge_times {kind offset data_slew clock_slew} {
+    variable lead
+    set clock_half [expr {[wave::ramp_time $clock_slew] / 2.0}]
+    set data_half  [expr {[wave::ramp_time $data_slew] / 2.0}]
+    set sign [expr {$kind eq "setup" ? -1 : 1}]
+    set edge [expr {max($lead + $clock_half, $lead + $data_half - $sign * $offset)}]
+    return [list $edge [expr {$edge + $sign * $offset}]]
+}
+
+proc char::constraint_pins {case pin edge kind offset data_slew clock_slew} {
+    variable job
+    set description [dict get $job description]
+    lassign $case level stored side expected toggles
+    lassign [edge_times $kind $offset $data_slew $clock_slew] clock_time data_time
+
+    set pins [dict create CLK [list 0 [list [list $clock_time 1 $clock_slew]]]]
+    set before [expr {$edge eq "rise" ? 0 : 1}]
+    set after  [expr {!$before}]
+    dict for {name level} $side {
+        dict set pins $name [list $level {}]
+    }
+    dict set pins $pin [list $before [list [list $data_time $after $data_slew]]]
+    return [list $pins $clock_time $data_time]
+}
+
+# Reads Q at the start, the stored bit late, the extremes of Q after the
+# edge and, where Q switches, the clock-to-Q delay from the edge.
+proc char::judged_run {pins edge stop direction} {
+    variable job
+    set measures [list \
+        start [level_measure 0.05] \
+        late  [level_measure [expr {$stop - 0.1}]] \
+        low   "min v(q) from=[ns [expr {$edge - 0.2}]] to=[ns $stop]" \
+        high  "max v(q) from=[ns [expr {$edge - 0.2}]] to=[ns $stop]"]
+    if {$direction ne ""} {
+        lappend measures delay [delay_measure [expr {$edge - 0.1}] $direction]
+    }
+    set results [run $pins 0.0035 $stop $measures]
+    require $results {start late low high} "run with the edge at $edge ns"
+    if {[bit [dict get $results start] "run with the edge at $edge ns"] != [dict get $job stored]} {
+        fail "the run with the edge at $edge ns did not start from the stored bit"
+    }
+    set measured [dict create \
+        bit  [expr {[dict get $results late] > [dict get $job vdd] / 2.0}] \
+        low  [dict get $results low] \
+        high [dict get $results high]]
+    if {[dict exists $results delay]} {
+        dict set measured delay [expr {[dict get $results delay] * 1e9}]
+    }
+    return $measured
+}
+
+proc char::constraint_run {case pin edge kind offset data_slew clock_slew} {
+    variable tail
+    lassign $case level stored side expected toggles
+    store $stored
+    lassign [constraint_pins $case $pin $edge $kind $offset $data_slew $clock_slew] pins clock_time data_time
+    set data_end [expr {$data_time + [wave::ramp_time $data_slew] / 2.0}]
+    set stop [expr {max($clock_time + $tail, $data_end + 0.5)}]
+    return [judged_run $pins $clock_time $stop [expr {$toggles ? ($expected ? "rise" : "fall") : ""}]]
+}
+
+# Settled clock-to-Q for each clock slew, with data long before the edge.
+proc char::settled {clock_slew stored} {
+    variable job
+    set case [list [expr {!$stored}] $stored [dict remove [dict get $job description data_path] D] [expr {!$stored}] 1]
+    set edge [expr {$stored ? "fall" : "rise"}]
+    set measured [constraint_run $case D $edge setup 2.0 0.05 $clock_slew]
+    if {![dict exists $measured delay] || [dict get $measured bit] != !$stored} {
+        fail "the settled run at clock slew $clock_slew ns did not switch Q"
+    }
+    return [dict get $measured delay]
+}
+
+# Steps from the seed until the answer lies between two of them, 50 ps
+# apart. A seed within 25 ps of the answer costs the two runs of the
+# search's own bracket and no more; a seed further off is walked in steps
+# that double, so that a poor prediction never uses up the search's 12
+# steps. Returns the two offsets, which become the search's bracket, and
+# their results so that the search does not run them again.
+proc char::ladder {evaluate seed label} {
+    variable ladder_limit
+    set step 0.05
+    set x $seed
+    set result [{*}$evaluate $x]
+    for {set count 1} {$count <= $ladder_limit} {incr count} {
+        set next [expr {[lindex $result 0] ? $x - $step : $x + $step}]
+        set next_result [{*}$evaluate $next]
+        if {[lindex $next_result 0] != [lindex $result 0]} {
+            return [narrow $evaluate $x $result $next $next_result $count $label]
+        }
+        set x $next
+        set result $next_result
+
+        # Far from the seed the steps double, up to 400 ps
+        if {$count >= 3 && $step < 0.4} {
+            set step [expr {$step * 2}]
+        }
+    }
+    fail "$label: no pass and fail within $ladder_limit ladder steps from $seed ns"
+}
+
+# Halves a ladder's last step until the bracket is 50 ps wide, the bracket
+# that a search is given.
+proc char::narrow {evaluate x result next next_result count label} {
+    variable ladder_limit
+    set known [dict create [format %.6f $x] $result [format %.6f $next] $next_result]
+    while {abs($next - $x) > 0.0501} {
+        if {[incr count] > $ladder_limit} {
+            fail "$label: the ladder did not narrow to 50 ps within $ladder_limit steps"
+        }
+        set middle [expr {($x + $next) / 2.0}]
+        set middle_result [{*}$evaluate $middle]
+        dict set known [format %.6f $middle] $middle_result
+        if {[lindex $middle_result 0] == [lindex $result 0]} {
+            set x $middle
+            set result $middle_result
+        } else {
+            set next $middle
+            set next_result $middle_result
+        }
+    }
+    return [list [list $x $next] $known]
+}
+
+namespace eval char {
+    variable ladder_limit 20
+}
+
+proc char::constraint_search {case pin edge kind data_slew clock_slew seed settled} {
+    variable job
+    lassign $case level stored side expected toggles
+    set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
+    set expectation [dict create bit $expected toggles $toggles]
+    set vdd [dict get $job vdd]
+    set evaluate [list apply {{case pin edge kind data_slew clock_slew expectation reference vdd offset} {
+        set measured [char::constraint_run $case $pin $edge $kind $offset $data_slew $clock_slew]
+        return [search::judge $measured $expectation $reference $vdd]
+    }} $case $pin $edge $kind $data_slew $clock_slew $expectation $reference $vdd]
+    set label "$kind of $pin $edge storing $level with [join [lmap {name value} $side {string cat $name=$value}] { }] at data slew $data_slew ns and clock slew $clock_slew ns"
+    return [find $evaluate $seed $label]
+}
+
+# Ladder to a 50 ps bracket, then the search. Returns {offset steps}.
+proc char::find {evaluate seed label} {
+    lassign [ladder $evaluate [expr {$seed - 0.025}] $label] ends known
+    if {[catch {search::run $evaluate $seed $label $known $ends} result]} {
+        fail $result
+    }
+    record_search $label $known $result
+    return $result
+}
+
+proc char::record_search {label known result} {
+    variable searches
+    lassign $result offset steps
+    lappend searches [format "%-90s %9.4f ns %2d steps %d from the ladder" $label $offset $steps [expr {[dict size $known] > 0}]]
+}
+
+# ----------------------------------------------------------------------------
+# Pulse width
+# ----------------------------------------------------------------------------
+
+# A high pulse must let the slave take the new bit before CLK falls; a low
+# pulse must let the master take it before CLK rises. Both store a 1 over a
+# 0, D high from the start.
+proc char::pulse_run {level width clock_slew} {
+    variable job
+    variable lead
+    set description [dict get $job description]
+    store 0
+
+    set half [expr {[wave::ramp_time $clock_slew] / 2.0}]
+    set first [expr {$lead + $half}]
+    if {$level eq "high"} {
+        set pins [dict create CLK [list 0 [list [list $first 1 $clock_slew] [list [expr {$first + $width}] 0 $clock_slew]]]]
+        set edge $first
+        set stop [expr {$first + $width + $half + 1.5}]
+    } else {
+        set edge [expr {$first + $width}]
+        set pins [dict create CLK [list 1 [list [list $first 0 $clock_slew] [list $edge 1 $clock_slew]]]]
+        set stop [expr {$edge + $half + 1.5}]
+    }
+    dict for {pin value} [dict get $description data_path] {
+        dict set pins $pin [list $value {}]
+    }
+    dict set pins D [list 1 {}]
+    return [judged_run $pins $edge $stop rise]
+}
+
+proc char::pulse_search {level clock_slew seed settled} {
+    variable job
+    set expectation [dict create bit 1 toggles 1]
+    set evaluate [list apply {{level clock_slew expectation reference vdd width} {
+        if {$width <= 0} {
+            return [list 0 ""]
+        }
+        set measured [char::pulse_run $level $width $clock_slew]
+        return [search::judge $measured $expectation $reference $vdd]
+    }} $level $clock_slew $expectation $settled [dict get $job vdd]]
+    set label "$level pulse width at clock slew $clock_slew ns"
+    return [find $evaluate $seed $label]
+}
+
+# ----------------------------------------------------------------------------
+# Constraint grid
+# ----------------------------------------------------------------------------
+
+# Seeds come from the neighbouring points: along a row from the last point
+# and the step seen in the row above, and down the first column from the
+# points above. The first row and column have no second neighbour to predict
+# the step, so they take it from the last grid of the same kind where there
+# is one.
+proc char::grid_seed {results kind row column} {
+    if {$row == 0 && $column == 0} {
+        return [expr {$kind eq "setup" ? 0.15 : 0.0}]
+    }
+    if {$column == 0} {
+        set above [dict get $results [list [expr {$row - 1}] 0]]
+        if {$row >= 2} {
+            return [expr {2 * $above - [dict get $results [list [expr {$row - 2}] 0]]}]
+        }
+        return [expr {$above + ($kind eq "setup" ? -0.12 : 0.12)}]
+    }
+    set left [dict get $results [list $row [expr {$column - 1}]]]
+    if {$row > 0} {
+        set above      [dict get $results [list [expr {$row - 1}] $column]]
+        set above_left [dict get $results [list [expr {$row - 1}] [expr {$column - 1}]]]
+        return [expr {$left + $above - $above_left}]
+    }
+    if {$column >= 2} {
+        return [expr {2 * $left - [dict get $results [list $row [expr {$column - 2}]]]}]
+    }
+    return [expr {$left + ($kind eq "setup" ? 0.12 : -0.12)}]
+}
+
+# The search runs in the first state of the other pins; every other state
+# is then run once at that answer, and searched again only where it fails
+# there, so that the limit holds in every state for little more than one
+# search.
+proc char::worst_side {case pin edge kind data_slew clock_slew seed settled} {
+    variable job
+    lassign $case level stored sides expected toggles
+    set worst [lindex $sides 0]
+    set first [lreplace $case 2 2 $worst]
+    lassign [constraint_search $first $pin $edge $kind $data_slew $clock_slew $seed $settled] offset steps
+    set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
+    set expectation [dict create bit $expected toggles $toggles]
+    foreach side [lrange $sides 1 end] {
+        set other [lreplace $case 2 2 $side]
+        set measured [constraint_run $other $pin $edge $kind $offset $data_slew $clock_slew]
+        lassign [search::judge $measured $expectation $reference [dict get $job vdd]] pass
+        if {!$pass} {
+            lassign [constraint_search $other $pin $edge $kind $data_slew $clock_slew $offset $settled] other_offset
+            if {$other_offset > $offset} {
+                set offset $other_offset
+                set worst $side
+            }
+        }
+    }
+    return [list $offset $worst]
+}
+
+# Returns {clock_slew data_slew} -> offset for one sensitised case.
+proc char::constraint_grid {case pin edge kind settled} {
+    variable constraint_slews
+    variable shapes
+    set results [dict create]
+    set grid [dict create]
+    set row 0
+    foreach clock_slew $constraint_slews {
+        set column 0
+        foreach data_slew $constraint_slews {
+            set here [list $row $column]
+            if {$row + $column > 0 && ($row == 0 || $column == 0) && [dict exists $shapes $kind]} {
+                # The last grid of this kind gives the step from the corner
+                set shape [dict get $shapes $kind]
+                set seed [expr {[dict get $results {0 0}] + [dict get $shape $here] - [dict get $shape {0 0}]}]
+            } else {
+                set seed [grid_seed $results $kind $row $column]
+            }
+            lassign [worst_side $case $pin $edge $kind $data_slew $clock_slew $seed \
+                [dict get $settled $clock_slew]] offset worst
+
+            # The worst state so far is searched first at the next point
+            set sides [lindex $case 2]
+            set case [lreplace $case 2 2 [concat [list $worst] [lsearch -all -inline -exact -not $sides $worst]]]
+            dict set results $here $offset
+            dict set grid [list $clock_slew $data_slew] $offset
+            incr column
+        }
+        incr row
+    }
+    dict set shapes $kind $results
+    return $grid
+}
+
+# The greater offset of two grids at every point, so that the Liberty holds
+# for every stored level.
+proc char::worst_grid {grid other} {
+    dict for {key value} $other {
+        if {![dict exists $grid $key] || $value > [dict get $grid $key]} {
+            dict set grid $key $value
+        }
+    }
+    return $grid
+}
+
+# ----------------------------------------------------------------------------
+# Job
+# ----------------------------------------------------------------------------
+
+proc char::main {cell corner_name netlist lef folder} {
+    variable job
+    variable slews
+    variable constraint_slews
+
+    set started [clock milliseconds]
+    set corner [cells::corner $corner_name]
+    set description [cells::describe $cell]
+    set job [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] description $description]
+
+    if {![file isfile $netlist]} {
+        fail "no extracted netlist at $netlist"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $models]} {
+        fail "no combined models at $models"
+    }
+    set area [liberty::lef_area $lef $cell]
+    file mkdir $folder
+    set deck [file join $folder deck.sp]
+    write_deck $deck $description $corner [file normalize $netlist] $models
+    dict set job session [ngspice::start $deck $folder [file join $folder ngspice.log]]
+
+    set figures [dict create corner $corner description $description]
+
+    # Leakage first, because alterparam and reset undo the alters
+    set states [leakage]
+    dict set figures leakage $states
+    set total 0.0
+    foreach state $states {
+        set total [expr {$total + [lindex $state 1]}]
+    }
+    dict set job leakage [expr {$total / [llength $states]}]
+
+    # Clock-to-Q tables and the Q arc energy. The default time-step control
+    # makes fast output slews up to 5 % slow, so these runs take a tighter
+    # one.
+    ngspice::command [dict get $job session] [list "option trtol=1"]
+    foreach slew $slews {
+        foreach load [dict get $description loads] {
+            dict set figures arcs $slew $load [arc_run $slew $load]
+        }
+    }
+
+    ngspice::command [dict get $job session] [list "option trtol=7"]
+
+    # Clock energy in each state
+    foreach slew $slews {
+        foreach entry [dict get $description clock_states] {
+            lassign $entry when state
+            dict set figures clock $when $slew [clock_run $slew $state]
+        }
+    }
+
+    # Data pins
+    foreach slew $slews {
+        dict set figures pins $slew [pin_run $slew]
+    }
+
+    # Settled delays, pulse widths and constraints, grouped by the stored bit
+    # because each change of it resets the circuit
+    set settled [dict create]
+    set grids [dict create]
+    foreach stored {0 1} {
+        set direction [expr {$stored ? "fall" : "rise"}]
+        foreach clock_slew $constraint_slews {
+            dict set settled $clock_slew $direction [settled $clock_slew $stored]
+        }
+
+        if {$stored == 0} {
+            foreach level {high low} {
+                set widths {}
+                foreach clock_slew $constraint_slews {
+                    set seed [expr {[llength $widths] == 0 ? 0.3 : [lindex $widths end]}]
+                    lassign [pulse_search $level $clock_slew $seed [dict get $settled $clock_slew rise]] width steps
+                    dict set figures pulse $level $clock_slew $width
+                    lappend widths $width
+                }
+            }
+        }
+
+        foreach pin [dict get $description inputs] {
+            if {$pin eq "CLK"} {
+                continue
+            }
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    set cases [cells::constraint_cases $description $pin $edge $kind]
+                    if {[llength $cases] == 0} {
+                        fail "no state lets $pin decide the stored bit for $kind $edge"
+                    }
+                    foreach case $cases {
+                        if {[lindex $case 1] != $stored} {
+                            continue
+                        }
+                        set key [list $pin $kind $edge]
+                        set grid [expr {[dict exists $grids $key] ? [dict get $grids $key] : {}}]
+                        dict set grids $key [worst_grid $grid [constraint_grid $case $pin $edge $kind $settled]]
+                    }
+                }
+            }
+        }
+    }
+    dict for {key grid} $grids {
+        lassign $key pin kind edge
+        dict set figures constraints $pin $kind $edge $grid
+    }
+
+    set channel [open [file join $folder searches.txt] w]
+    puts $channel [join $char::searches \n]
+    close $channel
+
+    set transients [ngspice::transients [dict get $job session]]
+    ngspice::stop [dict get $job session]
+
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    liberty::write_cell [file join $folder cell.lib] $figures $area
+    set channel [open [file join $folder job.txt] w]
+    puts $channel [format "%s %s %d transients %.1f s" $cell $corner_name $transients $seconds]
+    close $channel
+    puts [format "char: %s at %s: %d transients, %.1f s" $cell $corner_name $transients $seconds]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 5} {
+        puts stderr "usage: tclsh char/characterise.tcl CELL CORNER NETLIST LEF FOLDER"
+        exit 2
+    }
+    if {[catch {char::main {*}$argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,148 @@
+# ============================================================================
+# ngspice.tcl  One ngspice process driven through a pipe
+# ============================================================================
+
+namespace eval ngspice {
+    variable sessions [dict create]
+    variable counter 0
+}
+
+# ----------------------------------------------------------------------------
+# Start and stop
+# ----------------------------------------------------------------------------
+
+# The deck is loaded once, with its models, and every run after that is a
+# set of interactive commands on the same circuit.
+proc ngspice::start {deck folder log} {
+    variable sessions
+    variable counter
+
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list ngspice -p [file tail $deck] 2>@1] r+} channel]
+    cd $here
+    if {$failed} {
+        error "ngspice did not start: $channel"
+    }
+    fconfigure $channel -buffering line -translation lf
+
+    set session session[incr counter]
+    set logchannel [open $log w]
+    dict set sessions $session [dict create channel $channel log $logchannel logpath $log transients 0 sentinel 0]
+
+    set lines [command $session {"set num_threads=1"}]
+    foreach line $lines {
+        if {[regexp -nocase {error|could not find|unknown subckt|no such file} $line]} {
+            stop $session
+            error "ngspice could not load $deck: $line"
+        }
+    }
+    return $session
+}
+
+proc ngspice::stop {session} {
+    variable sessions
+    set channel [dict get $sessions $session channel]
+    catch {puts $channel quit; flush $channel}
+    catch {close $channel}
+    close [dict get $sessions $session log]
+    dict unset sessions $session
+}
+
+proc ngspice::transients {session} {
+    variable sessions
+    return [dict get $sessions $session transients]
+}
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+# Sends the commands and returns every line printed until the sentinel.
+# ngspice prompts are stripped.
+proc ngspice::command {session commands} {
+    variable sessions
+    set channel [dict get $sessions $session channel]
+    set log     [dict get $sessions $session log]
+    set number  [dict get $sessions $session sentinel]
+    dict set sessions $session sentinel [incr number]
+    set sentinel "@@done$number@@"
+
+    foreach line $commands {
+        puts $log "> $line"
+        puts $channel $line
+        if {[string match "tran *" $line]} {
+            dict set sessions $session transients [expr {[dict get $sessions $session transients] + 1}]
+        }
+    }
+    puts $channel "echo $sentinel"
+    flush $channel
+
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            if {[eof $channel]} {
+                error "ngspice ended before it answered (see [dict get $sessions $session logpath])"
+            }
+            continue
+        }
+        regsub -all {\x1b\[[0-9;]*[A-Za-z]} $line "" line
+        regsub {^ngspice [0-9]+ -> } $line "" line
+        puts $log $line
+        if {$line eq $sentinel} {
+            break
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# One transient with its measurements
+# ----------------------------------------------------------------------------
+
+# setup: alter commands before the run. measures: name -> meas text after
+# "meas tran NAME". Returns a dict of the measurements that ngspice found,
+# and raises an error on any other complaint.
+proc ngspice::transient {session setup step stop maximum measures {lets {}}} {
+    set commands $setup
+    lappend commands [format "tran %.6g %.6g 0 %.6g" $step $stop $maximum]
+    foreach {name expression} $lets {
+        lappend commands "let $name = $expression"
+    }
+    foreach {name text} $measures {
+        lappend commands "meas tran $name $text"
+    }
+    lappend commands "destroy all"
+    set lines [command $session $commands]
+    return [parse $lines [dict keys $measures]]
+}
+
+proc ngspice::parse {lines names} {
+    set found [dict create]
+    foreach line $lines {
+        if {[regexp {^(\S+)\s+=\s+(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names} {
+                if {![string is double -strict $value]} {
+                    error "ngspice printed an unreadable value for $name: $line"
+                }
+                dict set found $name $value
+            }
+            continue
+        }
+        if {[regexp {^\s*meas tran (\S+) .* failed!$} $line -> name]} {
+            continue
+        }
+        if {[regexp {^Error: measure\s} $line] || [regexp {^\s*Error: measure} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|aborted} $line]} {
+            error "ngspice: $line"
+        }
+    }
+    return $found
+}

@@ -1,0 +1,202 @@
+# ============================================================================
+# search.tcl  Constraint search and the judgement of one offset
+# ============================================================================
+
+namespace eval search {
+    variable bracket    0.050
+    variable resolution 0.0005
+    variable limit      12
+    variable pushout    1.10
+    variable excursion  0.10
+}
+
+# The estimate below takes both criteria to be 10 % above their settled
+# value, push-out as a ratio and excursion as a share of VDD.
+
+# ----------------------------------------------------------------------------
+# Judgement of one offset
+# ----------------------------------------------------------------------------
+
+# measured: bit (the stored bit late in the cycle), delay (clock-to-Q, absent
+# when ngspice found no crossing), low and high (extremes of Q after the edge).
+# expected: the right bit, and whether Q toggles or must hold.
+# Returns {pass metric}; the metric is negative on the passing side, and
+# empty where no push-out or excursion can be measured.
+proc search::judge {measured expected settled vdd} {
+    variable pushout
+    variable excursion
+
+    foreach key {bit low high} {
+        if {![dict exists $measured $key]} {
+            error "judge: the run did not measure $key"
+        }
+    }
+    set bit [dict get $measured bit]
+    if {$bit ni {0 1}} {
+        error "judge: the stored bit is '$bit'"
+    }
+    set right [dict get $expected bit]
+    if {$bit != $right} {
+        return [list 0 ""]
+    }
+
+    if {[dict get $expected toggles]} {
+        if {![dict exists $measured delay]} {
+            return [list 0 ""]
+        }
+        set ratio [expr {[dict get $measured delay] / $settled}]
+        return [list [expr {$ratio <= $pushout}] [expr {$ratio - $pushout}]]
+    }
+
+    # Q must hold: the largest excursion from its rail, as a share of VDD
+    if {$right} {
+        set swing [expr {($vdd - [dict get $measured low]) / $vdd}]
+    } else {
+        set swing [expr {[dict get $measured high] / $vdd}]
+    }
+    return [list [expr {$swing <= $excursion}] [expr {$swing - $excursion}]]
+}
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+# Finds the least passing offset. evaluate is a command prefix called with an
+# offset in ns, returning {pass metric}; offsets above the answer pass. The
+# search starts from a seed with a bracket, widens it until one end fails and
+# the other passes, then bisects, straddling once an estimate from the
+# metric's secant or fit where there is one. It stops when the bracket is no
+# wider than the resolution, and fails after the limit of steps. Offsets already run (known: offset -> {pass metric}, with the
+# offset formatted %.6f) are not run or counted again, and ends, where given,
+# replaces the bracket about the seed. Returns {offset steps}.
+proc search::run {evaluate seed {label ""} {known {}} {ends {}}} {
+    variable bracket
+    variable resolution
+    variable limit
+
+    set steps 0
+    set passing {}
+    set probe [list apply {{evaluate x} {
+        upvar 1 steps steps limit limit label label known known passing passing
+        set key [format %.6f $x]
+        if {[dict exists $known $key]} {
+            set result [dict get $known $key]
+            lassign $result pass metric
+            if {$pass && $metric ne ""} {
+                lappend passing [list $x $metric]
+            }
+            return $result
+        }
+        if {[incr steps] > $limit} {
+            error "search $label did not close within $limit steps"
+        }
+        set result [{*}$evaluate $x]
+        if {[llength $result] != 2 || [lindex $result 0] ni {0 1}} {
+            error "search $label: the evaluation returned '$result'"
+        }
+        lassign $result pass metric
+        if {$pass && $metric ne ""} {
+            lappend passing [list $x $metric]
+        }
+        if {[info exists ::env(ACF_SEARCH_TRACE)]} {
+            puts stderr [format "search %s: step %d at %.6f ns: %s" $label $steps $x $result]
+        }
+        return $result
+    }} $evaluate]
+
+    # Bracket
+    if {[llength $ends] == 2} {
+        lassign [lsort -real $ends] low high
+    } else {
+        set low  [expr {$seed - $bracket / 2.0}]
+        set high [expr {$seed + $bracket / 2.0}]
+    }
+    lassign [{*}$probe $low]  low_pass  low_metric
+    lassign [{*}$probe $high] high_pass high_metric
+    set width [expr {$high - $low}]
+    while {$low_pass || !$high_pass} {
+        set width [expr {$width * 4}]
+        if {$low_pass} {
+            if {!$high_pass} {
+                error "search $label: offset $low passes and $high fails"
+            }
+            set high $low
+            set high_metric $low_metric
+            set high_pass 1
+            set low [expr {$low - $width}]
+            lassign [{*}$probe $low] low_pass low_metric
+        } else {
+            set low $high
+            set low_metric $high_metric
+            set low_pass 0
+            set high [expr {$high + $width}]
+            lassign [{*}$probe $high] high_pass high_metric
+        }
+    }
+
+    # Steps inside the bracket. Once an estimate of the answer is at hand,
+    # two steps straddle it a resolution to each side; every other step
+    # bisects. Noise near the answer then costs no more than two steps.
+    set straddled 0
+    while {$high - $low > $resolution} {
+        set needed [expr {int(ceil(log(($high - $low) / $resolution) / log(2)))}]
+        set estimate ""
+        if {!$straddled && $steps + 2 + $needed <= $limit} {
+            set estimate [estimate [lsort -real -index 0 $passing] $low $high]
+            if {$estimate eq "" && $low_metric ne "" && $high_metric ne "" && $low_metric > $high_metric} {
+                set estimate [expr {$high - $high_metric * ($high - $low) / double($high_metric - $low_metric)}]
+            }
+        }
+        if {$estimate ne ""} {
+            set straddled 1
+            set points [list [expr {$estimate + $resolution}] [expr {$estimate - $resolution}]]
+        } else {
+            set points [list [expr {($low + $high) / 2.0}]]
+        }
+        foreach x $points {
+            if {$x <= $low || $x >= $high} {
+                continue
+            }
+            lassign [{*}$probe $x] pass metric
+            if {$pass} {
+                set high $x
+                set high_metric $metric
+            } else {
+                set low $x
+                set low_metric $metric
+            }
+        }
+    }
+    return [list $high $steps]
+}
+
+# Near the answer both criteria grow like a / (x - x0): the push-out over
+# the settled delay, and the excursion of a Q that must hold. The two
+# passing points nearest the answer fix a and x0, and the estimate is where
+# the growth meets the criterion. Points closer than 5 ps are not used,
+# because the noise of a run then swamps the fit. Returns "" where the fit
+# is not usable.
+proc search::estimate {passing low high} {
+    variable pushout
+    if {[llength $passing] < 2} {
+        return ""
+    }
+    lassign [lindex $passing 0] x1 metric1
+    lassign [lindex $passing 1] x2 metric2
+    if {$x2 - $x1 < 0.005} {
+        return ""
+    }
+    set threshold [expr {$pushout - 1.0}]
+    set growth1 [expr {$metric1 + $threshold}]
+    set growth2 [expr {$metric2 + $threshold}]
+    if {$growth1 <= $growth2 || $growth2 <= 0} {
+        return ""
+    }
+    set x0 [expr {($growth1 * $x1 - $growth2 * $x2) / ($growth1 - $growth2)}]
+    set scale [expr {$growth1 * ($x1 - $x0)}]
+    set x [expr {$x0 + $scale / $threshold}]
+    if {$x <= $low} {
+        return ""
+    }
+    return [expr {min($x, $high)}]
+}

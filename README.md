@@ -10,13 +10,30 @@ The whole build, the sign-off and the study are made by one command:
 
     make
 
-The unit tests run first and `make signoff` after them with:
+The library is built, the unit tests run and `make signoff` follows with:
 
     make test
 
-Built files go under build/ only. The committed LEF views are copied from build/ by `make refresh`, which CI never runs.
+Built files go under build/ only. The committed LEF, Liberty (lib/) and Verilog views are copied from build/ by `make refresh`, which CI never runs, and signoff compares each committed view with the one just built.
 
-## 3. Layout
+## 3. Characterisation
+
+`make lib` characterises every cell at every corner on the netlist that `signoff extract` writes, with the PDK's combined models. A job is one cell at one corner, run by char/characterise.tcl in one single-threaded ngspice process that loads the models once and is then driven through a pipe, so `make -j` spreads the jobs over the cores. Each job writes its cell group, its wall time and transient count under build/char/CORNER/CELL/, and char/library.tcl joins the groups into build/lib/acf__CORNER.lib. `make verilog` then writes each cell's Verilog model with char/verilog.tcl, taking the specify delays from the tt_025C_1v80 Liberty.
+
+Every constraint point starts from a seed taken from its neighbours in the grid, or from the last grid of the same kind. A ladder of runs from the seed finds two offsets 50 ps apart, one failing and one passing, and the search then bisects that bracket to 0.5 ps, straddling an estimate from the clock-to-Q push-out where it has one. A search that does not close in 12 runs, or a ladder that finds no bracket in 20, stops the job with the cell, corner, pin and point named.
+
+The table below gives what each part of the Liberty holds.
+
+| Part | Measurement |
+| --- | --- |
+| CLK to Q | delay at 50 %, slew from 20 % to 80 %, straight input ramps, 7 clock slews by 6 loads |
+| setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD; 0.5 ps resolution, at most 12 steps a search |
+| pulse width | the least CLK high and low widths by the same criterion |
+| capacitance | input charge over the swing at 0.053 ns slew, the greater of the clock states for CLK |
+| leakage | operating point of every input state and stored bit, all supplies counted |
+| energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, and the extra energy of a clock edge that switches Q less the load's C V^2 |
+
+## 4. Layout
 
 Each cell's .mag under cells/ is the source of its layout, and no build step writes it. The layout of acf_sedff_recirc_1 was drawn from a column list written by hand (magic/draw/acf_sedff_recirc_1.py): the pairs of NMOS and PMOS devices, the width of every diffusion gap and the row of every poly contact. magic/draw/negotiate.py places those columns and wires li1 and met1 with a maze router, and magic/draw/paint.tcl paints the result in Magic and saves the .mag. The cell is redrawn with:
 
@@ -26,11 +43,11 @@ Each cell's .mag under cells/ is the source of its layout, and no build step wri
 
 The drawing scripts need Python with NumPy. They are a drawing aid, not part of the build or of CI.
 
-## 4. Sign-off
+## 5. Sign-off
 
-The project needs `signoff`, which is installed on the machine (`signoff help` describes it). `make signoff` runs `signoff run signoff/acf.toml` on the views just built and then prints signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on signoff/pending.
+The project needs `signoff`, which is installed on the machine (`signoff help` describes it). `make signoff` runs `signoff run signoff/acf.toml` on the views just built and then prints signoff/pending. `make test` also runs the tt_025C_1v80 job of acf_sedff_recirc_1 a second time beside the library, and a unit test requires the two cell groups to be equal. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on signoff/pending.
 
-## 5. Tools
+## 6. Tools
 
 CI runs .ci/run, which checks the tools below, installs tcllib from Debian when it is missing, and calls `make test`.
 
@@ -38,6 +55,7 @@ CI runs .ci/run, which checks the tools below, installs tcllib from Debian when 
 | --- | --- |
 | magic | GDS, LEF and netlist of each cell |
 | ngspice | characterisation and benches |
+| iverilog | tests of the generated Verilog models |
 | openroad, sta | counter block and timing |
 | yosys | counter block |
 | netgen | LVS |
