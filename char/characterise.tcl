@@ -10,13 +10,13 @@ source [file join $here ngspice.tcl]
 source [file join $here liberty.tcl]
 
 namespace eval char {
-    variable slews       {0.01 0.023 0.053 0.122 0.282 0.651 1.5}
+    variable slews            {0.01 0.023 0.053 0.122 0.282 0.651 1.5}
     variable constraint_slews {0.01 0.5 1.5}
-    variable side_slew   0.05
-    variable step        0.02
-    variable maximum_step 0.05
-    variable searches    {}
-    variable shapes      {}
+    variable side_slew        0.05
+    variable step             0.02
+    variable maximum_step     0.05
+    variable searches         {}
+    variable shapes           {}
 }
 
 proc char::fail {message} {

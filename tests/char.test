@@ -239,6 +239,16 @@ test parse-empty {no output at all measures nothing} -body {
     ngspice::parse {} {tcq}
 } -result {}
 
+test require-missing {a measurement that ngspice did not print fails the job} -body {
+    set char::job {cell acf_sedff_recirc_1 corner tt_025C_1v80}
+    char::require [ngspice::parse {} {late}] {late} "constraint run"
+} -returnCodes error -result {acf_sedff_recirc_1 at tt_025C_1v80: constraint run: ngspice did not measure late}
+
+test level-between-rails {Q left between the rails fails the job} -body {
+    set char::job {cell acf_sedff_recirc_1 corner tt_025C_1v80 vdd 1.8}
+    char::bit 0.9 "clock-to-Q run"
+} -returnCodes error -match glob -result {*Q is at 0.9 V, between the rails}
+
 # ----------------------------------------------------------------------------
 # Liberty output
 # ----------------------------------------------------------------------------
