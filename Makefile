@@ -78,28 +78,23 @@ $(foreach cell,$(CELLS),$(eval $(call extract_rule,$(cell))))
 # One job is one cell at one corner, in one ngspice process on one core.
 lib: $(LIBERTY)
 
+# job_rule CELL CORNER FOLDER writes FOLDER/CORNER/CELL/cell.lib
 define job_rule
-build/char/$(2)/$(1)/cell.lib: build/extracted/$(1).spice build/lef/$(1).lef $(CHAR)
+$(3)/$(2)/$(1)/cell.lib: build/extracted/$(1).spice build/lef/$(1).lef $(CHAR)
 	@mkdir -p build/log
 	@rm -f $$@
-	tclsh char/characterise.tcl $(1) $(2) build/extracted/$(1).spice build/lef/$(1).lef build/char/$(2)/$(1) \
-	    >build/log/char_$(2)_$(1).log 2>&1 || { tail -n 5 build/log/char_$(2)_$(1).log >&2; exit 1; }
-	@cat build/char/$(2)/$(1)/job.txt
+	tclsh char/characterise.tcl $(1) $(2) build/extracted/$(1).spice build/lef/$(1).lef $(3)/$(2)/$(1) \
+	    >build/log/$(notdir $(3))_$(2)_$(1).log 2>&1 || { tail -n 5 build/log/$(notdir $(3))_$(2)_$(1).log >&2; exit 1; }
+	@cat $(3)/$(2)/$(1)/job.txt
 endef
 
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call job_rule,$(cell),$(corner)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call job_rule,$(cell),$(corner),build/char))))
 
 # The same job run a second time, in parallel with the library, for the
 # repeatability test
 REPEAT := build/repeat/tt_025C_1v80/acf_sedff_recirc_1/cell.lib
 
-$(REPEAT): build/extracted/acf_sedff_recirc_1.spice build/lef/acf_sedff_recirc_1.lef $(CHAR)
-	@mkdir -p build/log
-	@rm -f $@
-	tclsh char/characterise.tcl acf_sedff_recirc_1 tt_025C_1v80 build/extracted/acf_sedff_recirc_1.spice \
-	    build/lef/acf_sedff_recirc_1.lef $(dir $@) >build/log/char_repeat.log 2>&1 \
-	    || { tail -n 5 build/log/char_repeat.log >&2; exit 1; }
-	@cat $(dir $@)job.txt
+$(eval $(call job_rule,acf_sedff_recirc_1,tt_025C_1v80,build/repeat))
 
 build/lib/acf__%.lib: $$(foreach cell,$$(CELLS),build/char/%/$$(cell)/cell.lib) char/library.tcl char/liberty.tcl
 	tclsh char/library.tcl $* $@ $(foreach cell,$(CELLS),build/char/$*/$(cell)/cell.lib)

@@ -27,10 +27,10 @@ The table below gives what each part of the Liberty holds.
 | Part | Measurement |
 | --- | --- |
 | CLK to Q | delay at 50 %, slew from 20 % to 80 %, straight input ramps, 7 clock slews by 6 loads |
-| setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD; 0.5 ps resolution, at most 12 steps a search |
+| setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD, at 0.5 ps resolution; the worst over both stored levels of DE and SCE and over every level of the pins that the logic ignores |
 | pulse width | the least CLK high and low widths by the same criterion |
 | capacitance | input charge over the swing at 0.053 ns slew, the greater of the clock states for CLK |
-| leakage | operating point of every input state and stored bit, all supplies counted |
+| leakage | operating point of every input state and stored bit, every source counted, at ngspice's default gmin as signoff uses |
 | energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, and the extra energy of a clock edge that switches Q less the load's C V^2 |
 
 ## 4. Layout
