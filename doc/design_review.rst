@@ -98,8 +98,8 @@ from step 2. The other tests and runs in the table are planned.
        one bench for each counter. Cell benches use 2 warm-up and 8 measured
        cycles, and the timing bench runs only for the kit's cells and one acf
        cross-check (Sections 9 and 12).
-     - Planned for steps 5 and 7. CI prints the time of each bench from the signoff
-       log, and the budget is recounted from those times.
+     - Planned for steps 5 and 7. CI prints the time of each bench from the
+       signoff log, and the budget is recounted from those times.
    * - 5
      - A gated cell spends about 26 fJ on a clock with DE and SCE low and
        about 92 fJ with DE high and D equal to Q, because its core clock then
@@ -177,10 +177,11 @@ from step 2. The other tests and runs in the table are planned.
      - The characteriser is bit-reproducible (fixed decks and options, one
        thread, no seed from the clock), so the rebuilt Liberty and Verilog
        equal the committed ones (Section 5).
-     - From step 2. The test job-repeatable runs the tt_025C_1v80 job of
-       acf_sedff_recirc_1 again and requires a cell group equal to the byte,
-       and the rebuilt check of signoff compares the committed Liberty and
-       Verilog with the rebuilt ones.
+     - From step 2. make test runs the tt_025C_1v80 job of
+       acf_sedff_recirc_1 a second time, the test job-repeatable requires
+       the two cell groups to be equal to the byte, and the rebuilt check of
+       signoff compares the committed Liberty and Verilog with the rebuilt
+       ones.
 
 4. Open Cases
 =============
