@@ -51,7 +51,7 @@ proc char::write_deck {path description corner netlist models} {
     }
     lappend lines "cload q 0 1f"
 
-    # The stored bit for the leakage operating points
+    # The stored bit at the operating point, for leakage and constraint runs
     set sets {}
     dict for {node polarity} [dict get $description state_nodes] {
         set value [expr {$polarity eq "Q" ? "{vdd*bit}" : "{vdd-vdd*bit}"}]
@@ -383,7 +383,7 @@ proc char::leakage {} {
 
     set states {}
     foreach stored {0 1} {
-        ngspice::command $session [list "alterparam bit=$stored" "reset"]
+        store $stored
         for {set code 0} {$code < (1 << $count)} {incr code} {
             set commands {}
             set when {}
@@ -397,16 +397,7 @@ proc char::leakage {} {
             }
             lappend when [expr {$stored ? "Q" : "!Q"}]
             lappend commands "op" "print v(q) [join $currents { }]" "destroy all"
-            set lines [ngspice::command $session $commands]
-            set values [dict create]
-            foreach line $lines {
-                if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-                    if {![string is double -strict $value]} {
-                        fail "leakage: unreadable value in '$line'"
-                    }
-                    dict set values $name $value
-                }
-            }
+            set values [ngspice::parse [ngspice::command $session $commands] [concat v(q) $currents]]
             set context "leakage state [join $when &]"
             foreach name [concat v(q) $currents] {
                 if {![dict exists $values $name]} {
@@ -423,7 +414,6 @@ proc char::leakage {} {
             lappend states [list [join $when &] [expr {$power * 1e9}]]
         }
     }
-    dict set job stored 1
     return $states
 }
 
@@ -526,61 +516,6 @@ proc char::settled {clock_slew stored} {
     return [dict get $measured delay]
 }
 
-# Steps from the seed until the answer lies between two of them, 50 ps
-# apart. A seed within 25 ps of the answer costs the two runs of the
-# search's own bracket and no more; a seed further off is walked in steps
-# that double, so that a poor prediction never uses up the search's 12
-# steps. Returns the two offsets, which become the search's bracket, and
-# their results so that the search does not run them again.
-proc char::ladder {evaluate seed label} {
-    variable ladder_limit
-    set step 0.05
-    set x $seed
-    set result [{*}$evaluate $x]
-    for {set count 1} {$count <= $ladder_limit} {incr count} {
-        set next [expr {[lindex $result 0] ? $x - $step : $x + $step}]
-        set next_result [{*}$evaluate $next]
-        if {[lindex $next_result 0] != [lindex $result 0]} {
-            return [narrow $evaluate $x $result $next $next_result $count $label]
-        }
-        set x $next
-        set result $next_result
-
-        # Far from the seed the steps double, up to 400 ps
-        if {$count >= 3 && $step < 0.4} {
-            set step [expr {$step * 2}]
-        }
-    }
-    fail "$label: no pass and fail within $ladder_limit ladder steps from $seed ns"
-}
-
-# Halves a ladder's last step until the bracket is 50 ps wide, the bracket
-# that a search is given.
-proc char::narrow {evaluate x result next next_result count label} {
-    variable ladder_limit
-    set known [dict create [format %.6f $x] $result [format %.6f $next] $next_result]
-    while {abs($next - $x) > 0.0501} {
-        if {[incr count] > $ladder_limit} {
-            fail "$label: the ladder did not narrow to 50 ps within $ladder_limit steps"
-        }
-        set middle [expr {($x + $next) / 2.0}]
-        set middle_result [{*}$evaluate $middle]
-        dict set known [format %.6f $middle] $middle_result
-        if {[lindex $middle_result 0] == [lindex $result 0]} {
-            set x $middle
-            set result $middle_result
-        } else {
-            set next $middle
-            set next_result $middle_result
-        }
-    }
-    return [list [list $x $next] $known]
-}
-
-namespace eval char {
-    variable ladder_limit 20
-}
-
 proc char::constraint_search {case pin edge kind data_slew clock_slew seed settled} {
     variable job
     lassign $case level stored side expected toggles
@@ -595,20 +530,16 @@ proc char::constraint_search {case pin edge kind data_slew clock_slew seed settl
     return [find $evaluate $seed $label]
 }
 
-# Ladder to a 50 ps bracket, then the search. Returns {offset steps}.
+# Runs a search, failing the job where it does not close, and keeps its
+# answer and step count for the job's record. Returns {offset steps}.
 proc char::find {evaluate seed label} {
-    lassign [ladder $evaluate [expr {$seed - 0.025}] $label] ends known
-    if {[catch {search::run $evaluate $seed $label $known $ends} result]} {
+    variable searches
+    if {[catch {search::run $evaluate $seed $label} result]} {
         fail $result
     }
-    record_search $label $known $result
-    return $result
-}
-
-proc char::record_search {label known result} {
-    variable searches
     lassign $result offset steps
-    lappend searches [format "%-90s %9.4f ns %2d steps %d from the ladder" $label $offset $steps [expr {[dict size $known] > 0}]]
+    lappend searches [format "%-90s %9.4f ns %2d steps" $label $offset $steps]
+    return $result
 }
 
 # ----------------------------------------------------------------------------

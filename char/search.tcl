@@ -3,11 +3,12 @@
 # ============================================================================
 
 namespace eval search {
-    variable bracket    0.050
-    variable resolution 0.0005
-    variable limit      12
-    variable pushout    1.10
-    variable excursion  0.10
+    variable bracket      0.050
+    variable resolution   0.0005
+    variable limit        12
+    variable ladder_limit 20
+    variable pushout      1.10
+    variable excursion    0.10
 }
 
 # The estimate below takes both criteria to be 10 % above their settled
@@ -62,38 +63,24 @@ proc search::judge {measured expected settled vdd} {
 # ----------------------------------------------------------------------------
 
 # Finds the least passing offset. evaluate is a command prefix called with an
-# offset in ns, returning {pass metric}; offsets above the answer pass. The
-# search starts from a seed with a bracket, widens it until one end fails and
-# the other passes, then bisects, straddling once an estimate from the
-# metric's secant or fit where there is one. It stops when the bracket is no
-# wider than the resolution, and fails after the limit of steps. Offsets already run (known: offset -> {pass metric}, with the
-# offset formatted %.6f) are not run or counted again, and ends, where given,
-# replaces the bracket about the seed. Returns {offset steps}.
-proc search::run {evaluate seed {label ""} {known {}} {ends {}}} {
-    variable bracket
+# offset in ns, returning {pass metric}; offsets above the answer pass. A
+# ladder from the seed finds a bracket as wide as the bracket setting, one
+# end failing and one passing. The search then bisects it, straddling once an
+# estimate from the metric's fit or secant where there is one, and stops when
+# the bracket is no wider than the resolution. Its limit counts the steps
+# after the ladder, which has a limit of its own. Returns {offset steps}.
+proc search::run {evaluate seed {label ""}} {
     variable resolution
     variable limit
 
     set steps 0
     set passing {}
-    set probe [list apply {{evaluate x} {
-        upvar 1 steps steps limit limit label label known known passing passing
-        set key [format %.6f $x]
-        if {[dict exists $known $key]} {
-            set result [dict get $known $key]
-            lassign $result pass metric
-            if {$pass && $metric ne ""} {
-                lappend passing [list $x $metric]
-            }
-            return $result
-        }
+    set probe [list apply {{evaluate label x} {
+        upvar 1 steps steps limit limit passing passing
         if {[incr steps] > $limit} {
             error "search $label did not close within $limit steps"
         }
-        set result [{*}$evaluate $x]
-        if {[llength $result] != 2 || [lindex $result 0] ni {0 1}} {
-            error "search $label: the evaluation returned '$result'"
-        }
+        set result [search::evaluate $evaluate $label $x]
         lassign $result pass metric
         if {$pass && $metric ne ""} {
             lappend passing [list $x $metric]
@@ -102,36 +89,13 @@ proc search::run {evaluate seed {label ""} {known {}} {ends {}}} {
             puts stderr [format "search %s: step %d at %.6f ns: %s" $label $steps $x $result]
         }
         return $result
-    }} $evaluate]
+    }} $evaluate $label]
 
-    # Bracket
-    if {[llength $ends] == 2} {
-        lassign [lsort -real $ends] low high
-    } else {
-        set low  [expr {$seed - $bracket / 2.0}]
-        set high [expr {$seed + $bracket / 2.0}]
-    }
-    lassign [{*}$probe $low]  low_pass  low_metric
-    lassign [{*}$probe $high] high_pass high_metric
-    set width [expr {$high - $low}]
-    while {$low_pass || !$high_pass} {
-        set width [expr {$width * 4}]
-        if {$low_pass} {
-            if {!$high_pass} {
-                error "search $label: offset $low passes and $high fails"
-            }
-            set high $low
-            set high_metric $low_metric
-            set high_pass 1
-            set low [expr {$low - $width}]
-            lassign [{*}$probe $low] low_pass low_metric
-        } else {
-            set low $high
-            set low_metric $high_metric
-            set low_pass 0
-            set high [expr {$high + $width}]
-            lassign [{*}$probe $high] high_pass high_metric
-        }
+    lassign [bracket $evaluate $seed $label] low low_result high high_result
+    lassign $low_result  low_pass  low_metric
+    lassign $high_result high_pass high_metric
+    if {$high_metric ne ""} {
+        lappend passing [list $high $high_metric]
     }
 
     # Steps inside the bracket. Once an estimate of the answer is at hand,
@@ -199,4 +163,66 @@ proc search::estimate {passing low high} {
         return ""
     }
     return [expr {min($x, $high)}]
+}
+
+# ----------------------------------------------------------------------------
+# Bracket
+# ----------------------------------------------------------------------------
+
+proc search::evaluate {evaluate label x} {
+    set result [{*}$evaluate $x]
+    if {[llength $result] != 2 || [lindex $result 0] ni {0 1}} {
+        error "search $label: the evaluation returned '$result'"
+    }
+    return $result
+}
+
+# Steps from the seed until the answer lies between two offsets one bracket
+# apart. A seed within half a bracket of the answer costs two runs; a seed
+# further off is walked in steps that double up to 400 ps, and the last step
+# is then halved down to the bracket, so that a poor prediction never uses
+# up the search's own steps. Returns {fail_offset fail_result pass_offset
+# pass_result}.
+proc search::bracket {evaluate seed label} {
+    variable bracket
+    variable ladder_limit
+
+    set step $bracket
+    set x [expr {$seed - $bracket / 2.0}]
+    set result [evaluate $evaluate $label $x]
+    for {set count 1} {$count <= $ladder_limit} {incr count} {
+        set next [expr {[lindex $result 0] ? $x - $step : $x + $step}]
+        set next_result [evaluate $evaluate $label $next]
+        if {[lindex $next_result 0] != [lindex $result 0]} {
+            break
+        }
+        set x $next
+        set result $next_result
+        if {$count >= 3 && $step < 0.4} {
+            set step [expr {$step * 2}]
+        }
+    }
+    if {$count > $ladder_limit} {
+        error "search $label: no pass and fail within $ladder_limit ladder steps from $seed ns"
+    }
+
+    while {abs($next - $x) > $bracket + 0.0001} {
+        if {[incr count] > $ladder_limit} {
+            error "search $label: the ladder did not narrow to [expr {$bracket * 1000}] ps within $ladder_limit steps"
+        }
+        set middle [expr {($x + $next) / 2.0}]
+        set middle_result [evaluate $evaluate $label $middle]
+        if {[lindex $middle_result 0] == [lindex $result 0]} {
+            set x $middle
+            set result $middle_result
+        } else {
+            set next $middle
+            set next_result $middle_result
+        }
+    }
+
+    if {[lindex $result 0]} {
+        return [list $next $next_result $x $result]
+    }
+    return [list $x $result $next $next_result]
 }

@@ -101,45 +101,66 @@ test search-both-directions {the bracket widens downwards as well as upwards} -b
     list [expr {abs($low + 0.2) <= $search::resolution}] [expr {abs($high - 0.2) <= $search::resolution}]
 } -result {1 1}
 
-# From a seed at 0, a step at 0.0737 ns takes exactly 12 steps and a step at
-# 0.2348 ns takes 15 (counted with no limit).
-proc steps_unlimited {edge} {
-    set saved $search::limit
+# Pass or fail alone leaves only bisection after the ladder, so a 50 ps
+# bracket takes 12 steps to reach a resolution of 0.02 ps (50 ps / 2^12 is
+# 0.0122 ps) and a 13th to reach 0.01 ps.
+proc steps_at {resolution} {
+    set saved [list $search::resolution $search::limit]
+    set search::resolution $resolution
     set search::limit 100
-    lassign [search::run [list step_curve $edge] 0.0 test] offset steps
-    set search::limit $saved
-    return $steps
+    set failed [catch {search::run {step_curve 0.0737} 0.0 test} result]
+    lassign $saved search::resolution search::limit
+    if {$failed} {
+        error $result
+    }
+    return [lindex $result 1]
 }
 
-test search-twelve-steps {a curve that needs exactly 12 steps closes} -body {
-    list [steps_unlimited 0.0737] [lindex [search::run {step_curve 0.0737} 0.0 test] 1]
-} -result {12 12}
+test search-twelve-steps {a search that needs exactly 12 steps closes} -body {
+    set saved $search::resolution
+    set search::resolution 0.00002
+    set failed [catch {search::run {step_curve 0.0737} 0.0 test} result]
+    set search::resolution $saved
+    list [steps_at 0.00002] $failed [lindex $result 1]
+} -result {12 0 12}
 
-test search-thirteenth-step {a curve that needs a 13th step fails} -body {
-    if {[steps_unlimited 0.2348] <= 12} {
-        error "the curve no longer needs more than 12 steps"
+test search-thirteenth-step {a search that needs a 13th step fails} -body {
+    if {[steps_at 0.00001] != 13} {
+        error "the search no longer needs exactly 13 steps"
     }
-    search::run {step_curve 0.2348} 0.0 test
-} -returnCodes error -match glob -result {*did not close within 12 steps*}
-
-test ladder-near-seed {a seed within 25 ps costs the two runs of the bracket} -body {
-    set char::job {cell test corner test}
-    set count 0
-    set curve [list apply {{x} {upvar #0 count count; incr count; list [expr {$x >= 0.31}] ""}}]
-    lassign [char::ladder $curve 0.295 test] ends known
-    list [lmap end $ends {format %.3f $end}] $count [dict size $known]
-} -result {{0.295 0.345} 2 2}
-
-test ladder-far-seed {a seed 1 ns off is walked to a 50 ps bracket that holds the answer} -body {
-    set char::job {cell test corner test}
-    lassign [char::ladder {step_curve 1.31} 0.3 test] ends
-    lassign [lsort -real $ends] low high
-    list [expr {$low < 1.31 && $high >= 1.31}] [expr {$high - $low <= 0.0501}]
+    set saved $search::resolution
+    set search::resolution 0.00001
+    set failed [catch {search::run {step_curve 0.0737} 0.0 test} result]
+    set search::resolution $saved
+    list $failed [string match "*did not close within 12 steps*" $result]
 } -result {1 1}
 
-test ladder-limit {an answer beyond the ladder's reach fails the job} -body {
-    set char::job {cell test corner test}
-    char::ladder {step_curve 100.0} 0.0 test
+test search-straddle-bound {with the real resolution no search needs more than 9 steps} -body {
+    set most 0
+    foreach edge {0.0737 0.2348 -0.61 1.37} {
+        set most [expr {max($most, [lindex [search::run [list step_curve $edge] 0.0 test] 1])}]
+    }
+    foreach seed {0.40 0.45 0.48 0.52 0.6} {
+        set most [expr {max($most, [lindex [search::run pushout_curve $seed test] 1])}]
+    }
+    expr {$most <= 9}
+} -result 1
+
+test bracket-near-seed {a seed within 25 ps costs the two runs of the bracket} -body {
+    set count 0
+    set curve [list apply {{x} {upvar #0 count count; incr count; list [expr {$x >= 0.31}] ""}}]
+    lassign [search::bracket $curve 0.32 test] low low_result high high_result
+    list [format %.3f $low] [format %.3f $high] $count
+} -result {0.295 0.345 2}
+
+test bracket-far-seed {a seed 1 ns off is walked to a 50 ps bracket that holds the answer} -body {
+    lassign [search::bracket {step_curve 1.31} 0.3 test] low low_result high high_result
+    list [expr {$low < 1.31 && $high >= 1.31}] [expr {$high - $low <= 0.0501}] \
+         [lindex $low_result 0] [lindex $high_result 0]
+} -result {1 1 0 1}
+
+test bracket-limit {an answer beyond the ladder's reach fails} -body {
+    search::bracket {step_curve 100.0} 0.0 test
 } -returnCodes error -match glob -result {*no pass and fail within 20 ladder steps*}
 
 test search-garbled-evaluation {an evaluation that returns nonsense is an error} -body {
