@@ -5,7 +5,7 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CELLS   := acf_sedff_recirc_1
+CELLS   := acf_sedff_recirc_1 acf_sedff_gated_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 CONFIG  := signoff/acf.toml
 PENDING := signoff/pending
@@ -163,6 +163,23 @@ counter24-routed: $(BLOCK_RESULTS)/6_final.v
 	tclsh block/simulate.tcl $< tests/cases/counter24 build/sim/routed
 
 # ----------------------------------------------------------------------------
+# Clock-gate glitch test
+# ----------------------------------------------------------------------------
+
+# The test reads the sign-off netlist as it lies in build/extracted and does
+# not remake it, so that the fault gate_latch_inverted can damage that file.
+# The latch must settle within the least CLK low width of the Liberty.
+GLITCH_NETLIST := build/extracted/acf_sedff_gated_1.spice
+
+.PHONY: glitch $(foreach corner,$(CORNERS),glitch-$(corner))
+
+glitch: $(foreach corner,$(CORNERS),glitch-$(corner))
+
+$(foreach corner,$(CORNERS),glitch-$(corner)):
+	tclsh bench/glitch.tcl $(GLITCH_NETLIST) $(patsubst glitch-%,%,$@) build/lib/acf__$(patsubst glitch-%,%,$@).lib \
+	    build/glitch/$(patsubst glitch-%,%,$@)
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
@@ -208,6 +225,7 @@ refresh: $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK_RESULTS)/6_final.gds
 # routed block, so those runs come first.
 test: lib verilog $(REPEAT) block
 	tclsh tests/run.tcl
+	$(MAKE) glitch
 	$(MAKE) counter24-rtl
 	$(MAKE) counter24-routed
 	$(MAKE) signoff

@@ -6,7 +6,7 @@
 // drawn yet is stood in for by acf_sedff_recirc_1.
 `define COUNTER24_POSITION_0 acf_sedff_recirc_1
 `define COUNTER24_POSITION_1 acf_sedff_recirc_1  // stand-in for acf_sedff_merged_1
-`define COUNTER24_POSITION_2 acf_sedff_recirc_1  // stand-in for acf_sedff_gated_1
+`define COUNTER24_POSITION_2 acf_sedff_gated_1
 `define COUNTER24_POSITION_3 acf_sedff_recirc_1  // stand-in for acf_sedff_recirc_2
 `define COUNTER24_POSITION_4 acf_sedff_recirc_1  // stand-in for acf_sedff_merged_2
 `define COUNTER24_POSITION_5 acf_sedff_recirc_1  // stand-in for acf_sedff_gated_2

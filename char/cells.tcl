@@ -94,6 +94,13 @@ proc cells::describe {cell} {
     # sits in the slave (s0 follows Q) and, while CLK is high, in the master.
     dict set description state_nodes {m0 Q m1 !Q s0 Q s1 !Q}
 
+    # The enable latch of a gated cell holds its node through clocked keepers
+    # only, so an operating point with CLK high can settle en halfway. en is
+    # set to the enable of the state, as if the inputs had stood since the
+    # rising edge.
+    dict set description enable_nodes [expr {[string match *_gated_* $cell] ? {en E enb !E} : {}}]
+    dict set description enable_expression {$DE || $SCE}
+
     dict set description cell    $cell
     dict set description family  $family
     dict set description drive   $drive
@@ -119,6 +126,18 @@ proc cells::next_state {description values} {
         }
     }
     return [expr [dict get $description expression] ? 1 : 0]
+}
+
+# values: pin -> 0 or 1. Returns the level of a gated cell's latched enable,
+# and 0 for a cell without an enable latch.
+proc cells::enable {description values} {
+    if {[dict size [dict get $description enable_nodes]] == 0} {
+        return 0
+    }
+    dict for {name value} $values {
+        set $name $value
+    }
+    return [expr [dict get $description enable_expression] ? 1 : 0]
 }
 
 # Turns a state (values 0, 1, Q, !Q) into levels for a stored bit.
@@ -192,10 +211,11 @@ proc cells::constraint_cases {description pin edge kind} {
 
 # A corner is named as the kit's Liberty files end: tt_025C_1v80.
 proc cells::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> process minus degrees volts hundredths]} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n[0-9]{2}|[0-9]{3})C_([0-9])v([0-9]{2})$} $name -> \
+            process degrees volts hundredths]} {
         error "'$name' is not a corner name such as tt_025C_1v80"
     }
-    set temp [expr {[scan $degrees %d] * ($minus eq "n" ? -1 : 1)}]
+    set temp [expr {[string index $degrees 0] eq "n" ? -[scan [string range $degrees 1 end] %d] : [scan $degrees %d]}]
     set vdd  [expr {$volts + [scan $hundredths %d] / 100.0}]
     return [dict create name $name process $process temp $temp vdd $vdd]
 }

@@ -34,7 +34,7 @@ proc char::write_deck {path description corner netlist models} {
     lappend lines "* [dict get $description cell] at [dict get $corner name]"
     lappend lines ".lib \"$models\" [dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=$vdd bit=0"
+    lappend lines ".param vdd=$vdd bit=0 enable=0"
     lappend lines ".include \"$netlist\""
     set ports {}
     foreach port [dict get $description ports] {
@@ -55,6 +55,10 @@ proc char::write_deck {path description corner netlist models} {
     set sets {}
     dict for {node polarity} [dict get $description state_nodes] {
         set value [expr {$polarity eq "Q" ? "{vdd*bit}" : "{vdd-vdd*bit}"}]
+        lappend sets "v(xdut.$node)=$value"
+    }
+    dict for {node polarity} [dict get $description enable_nodes] {
+        set value [expr {$polarity eq "E" ? "{vdd*enable}" : "{vdd-vdd*enable}"}]
         lappend sets "v(xdut.$node)=$value"
     }
     lappend sets "v(q)={vdd*bit}"
@@ -175,6 +179,10 @@ proc char::window_energy {results name from to} {
 
 # Clock edges rise every 10 ns from 2 ns. D rises before the third edge and
 # falls before the fifth, so Q holds at 0, rises, holds at 1 and falls.
+# Each energy window runs from 1.5 ns before an edge to 3.5 ns after CLK
+# falls, and D and the side pins change 1.75 ns before the next window opens:
+# a gated cell's master follows D while CLK is low, and at ss_100C_1v60 it
+# was still switching 0.5 ns after the change.
 proc char::arc_run {slew load} {
     variable job
     variable side_slew
@@ -189,15 +197,15 @@ proc char::arc_run {slew load} {
     dict for {pin level} [dict get $description data_path] {
         dict set pins $pin [list $level {}]
     }
-    dict set pins D [list 0 [list [list 19.5 1 $side_slew] [list 39.5 0 $side_slew]]]
+    dict set pins D [list 0 [list [list 18.75 1 $side_slew] [list 38.75 0 $side_slew]]]
 
     set measures [list \
         rise_delay [delay_measure 21 rise] rise_slew [slew_measure 21 rise] \
         fall_delay [delay_measure 41 fall] fall_slew [slew_measure 41 fall] \
         q1 [level_measure 19] q2 [level_measure 29] q3 [level_measure 39] q4 [level_measure 49]]
     foreach edge {12 22 32 42} {
-        lappend measures e${edge}r [energy_measure [expr {$edge - 2}] [expr {$edge + 3}]]
-        lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 7}]]
+        lappend measures e${edge}r [energy_measure [expr {$edge - 1.5}] [expr {$edge + 3}]]
+        lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 6.5}]]
     }
     set results [run $pins $load 49.5 $measures]
     set context "clock-to-Q run at slew $slew ns and load $load pF"
@@ -213,8 +221,8 @@ proc char::arc_run {slew load} {
 
     set energy [dict create]
     foreach edge {12 22 32 42} {
-        dict set energy ${edge}r [window_energy $results e${edge}r [expr {$edge - 2}] [expr {$edge + 3}]]
-        dict set energy ${edge}f [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 7}]]
+        dict set energy ${edge}r [window_energy $results e${edge}r [expr {$edge - 1.5}] [expr {$edge + 3}]]
+        dict set energy ${edge}f [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 6.5}]]
     }
     set held_low  [expr {[dict get $energy 12r] + [dict get $energy 12f]}]
     set held_high [expr {[dict get $energy 32r] + [dict get $energy 32f]}]
@@ -254,15 +262,15 @@ proc char::clock_run {slew state} {
         }
         set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
         set target [expr {[dict exists $levels $pin] ? [dict get $levels $pin] : $start}]
-        dict set pins $pin [list $start [list [list 9.5 $target $side_slew]]]
+        dict set pins $pin [list $start [list [list 8.75 $target $side_slew]]]
     }
 
     set measures [list q1 [level_measure 19] q2 [level_measure 29.4]]
     foreach edge {12 22} {
-        lappend measures e${edge}r [energy_measure [expr {$edge - 2}] [expr {$edge + 3}]]
-        lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 7}]]
-        lappend measures c${edge}r "integ i(vclk) from=[ns [expr {$edge - 2}]] to=[ns [expr {$edge + 3}]]"
-        lappend measures c${edge}f "integ i(vclk) from=[ns [expr {$edge + 3}]] to=[ns [expr {$edge + 7}]]"
+        lappend measures e${edge}r [energy_measure [expr {$edge - 1.5}] [expr {$edge + 3}]]
+        lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 6.5}]]
+        lappend measures c${edge}r "integ i(vclk) from=[ns [expr {$edge - 1.5}]] to=[ns [expr {$edge + 3}]]"
+        lappend measures c${edge}f "integ i(vclk) from=[ns [expr {$edge + 3}]] to=[ns [expr {$edge + 6.5}]]"
     }
     set results [run $pins 0.0005 29.5 $measures]
     set context "clock energy run at slew $slew ns in state $state"
@@ -279,8 +287,8 @@ proc char::clock_run {slew state} {
     set rise_charge 0.0
     set fall_charge 0.0
     foreach edge {12 22} {
-        set rise [expr {$rise + 0.5 * [window_energy $results e${edge}r [expr {$edge - 2}] [expr {$edge + 3}]]}]
-        set fall [expr {$fall + 0.5 * [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 7}]]}]
+        set rise [expr {$rise + 0.5 * [window_energy $results e${edge}r [expr {$edge - 1.5}] [expr {$edge + 3}]]}]
+        set fall [expr {$fall + 0.5 * [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 6.5}]]}]
         set rise_charge [expr {$rise_charge - 0.5 * [dict get $results c${edge}r]}]
         set fall_charge [expr {$fall_charge + 0.5 * [dict get $results c${edge}f]}]
     }
@@ -381,37 +389,54 @@ proc char::leakage {} {
         lappend currents "i(v[string tolower $pin])"
     }
 
+    # States are visited grouped by their enable, to reset the nodesets of a
+    # gated cell once a group, and are listed in the order of their codes.
     set states {}
     foreach stored {0 1} {
-        store $stored
+        set groups [dict create 0 {} 1 {}]
         for {set code 0} {$code < (1 << $count)} {incr code} {
-            set commands {}
-            set when {}
-            set levels {}
+            set levels [dict create]
             for {set i 0} {$i < $count} {incr i} {
-                set pin [lindex $inputs $i]
-                set level [expr {($code >> ($count - 1 - $i)) & 1}]
-                lappend levels $level
-                lappend commands "alter v[string tolower $pin] dc=[expr {$level * $vdd}]"
-                lappend when [expr {$level ? $pin : "!$pin"}]
+                dict set levels [lindex $inputs $i] [expr {($code >> ($count - 1 - $i)) & 1}]
             }
-            lappend when [expr {$stored ? "Q" : "!Q"}]
-            lappend commands "op" "print v(q) [join $currents { }]" "destroy all"
-            set values [ngspice::parse [ngspice::command $session $commands] [concat v(q) $currents]]
-            set context "leakage state [join $when &]"
-            foreach name [concat v(q) $currents] {
-                if {![dict exists $values $name]} {
-                    fail "$context: ngspice printed no $name"
+            set enable [cells::enable $description $levels]
+            dict lappend groups $enable $code
+        }
+        set found [dict create]
+        foreach enable {0 1} {
+            foreach code [dict get $groups $enable] {
+                store $stored $enable
+                set commands {}
+                set when {}
+                set levels {}
+                for {set i 0} {$i < $count} {incr i} {
+                    set pin [lindex $inputs $i]
+                    set level [expr {($code >> ($count - 1 - $i)) & 1}]
+                    lappend levels $level
+                    lappend commands "alter v[string tolower $pin] dc=[expr {$level * $vdd}]"
+                    lappend when [expr {$level ? $pin : "!$pin"}]
                 }
+                lappend when [expr {$stored ? "Q" : "!Q"}]
+                lappend commands "op" "print v(q) [join $currents { }]" "destroy all"
+                set values [ngspice::parse [ngspice::command $session $commands] [concat v(q) $currents]]
+                set context "leakage state [join $when &]"
+                foreach name [concat v(q) $currents] {
+                    if {![dict exists $values $name]} {
+                        fail "$context: ngspice printed no $name"
+                    }
+                }
+                if {[bit [dict get $values v(q)] $context] != $stored} {
+                    fail "$context: the operating point lost the stored bit"
+                }
+                set power 0.0
+                foreach current $currents volts [concat $voltages $levels] {
+                    set power [expr {$power - $volts * [dict get $values $current]}]
+                }
+                dict set found $code [list [join $when &] [expr {$power * 1e9}]]
             }
-            if {[bit [dict get $values v(q)] $context] != $stored} {
-                fail "$context: the operating point lost the stored bit"
-            }
-            set power 0.0
-            foreach current $currents volts [concat $voltages $levels] {
-                set power [expr {$power - $volts * [dict get $values $current]}]
-            }
-            lappend states [list [join $when &] [expr {$power * 1e9}]]
+        }
+        foreach code [lsort -integer [dict keys $found]] {
+            lappend states [dict get $found $code]
         }
     }
     return $states
@@ -432,11 +457,11 @@ namespace eval char {
     variable tail 2.5
 }
 
-proc char::store {bit} {
+proc char::store {bit {enable 0}} {
     variable job
-    if {![dict exists $job stored] || [dict get $job stored] != $bit} {
-        ngspice::command [dict get $job session] [list "alterparam bit=$bit" "reset"]
-        dict set job stored $bit
+    if {![dict exists $job stored] || [dict get $job stored] ne [list $bit $enable]} {
+        ngspice::command [dict get $job session] [list "alterparam bit=$bit" "alterparam enable=$enable" "reset"]
+        dict set job stored [list $bit $enable]
     }
 }
 
@@ -481,7 +506,7 @@ proc char::judged_run {pins edge stop direction} {
     }
     set results [run $pins 0.0035 $stop $measures]
     require $results {start late low high} "run with the edge at $edge ns"
-    if {[bit [dict get $results start] "run with the edge at $edge ns"] != [dict get $job stored]} {
+    if {[bit [dict get $results start] "run with the edge at $edge ns"] != [lindex [dict get $job stored] 0]} {
         fail "the run with the edge at $edge ns did not start from the stored bit"
     }
     set measured [dict create \

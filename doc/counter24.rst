@@ -29,7 +29,7 @@ row for each stand-in.
 +----------+--------------------+----------------+--------------------+
 | 1        | acf_sedff_merged_1 | 1, 7, 13, 19   | acf_sedff_recirc_1 |
 +----------+--------------------+----------------+--------------------+
-| 2        | acf_sedff_gated_1  | 2, 8, 14, 20   | acf_sedff_recirc_1 |
+| 2        | acf_sedff_gated_1  | 2, 8, 14, 20   | acf_sedff_gated_1  |
 +----------+--------------------+----------------+--------------------+
 | 3        | acf_sedff_recirc_2 | 3, 9, 15, 21   | acf_sedff_recirc_1 |
 +----------+--------------------+----------------+--------------------+
@@ -239,33 +239,35 @@ fail, and signoff runs both as faults: the carry into bit 13 taken from bit 11
 ===============
 
 The figures below are those of the flow run of ``make block`` on
-2026-12-20, with acf_sedff_recirc_1 in every bit position, read from the
+2026-12-20, with acf_sedff_gated_1 in bits 2, 8, 14 and 20 and
+acf_sedff_recirc_1 in the other twenty bit positions, read from the
 flow's final report (6_report.json) and routing log. The timing is the flow's
 own analysis at tt_025C_1v80 with the acf Liberty and the parasitics that
 OpenRCX extracted from the routed block, not a sign-off. The same run took
-116 s of wall time on two cores.
+132 s of wall time on two cores.
 
 +-------------------------------+----------------------------------------------+
 | Figure                        | Value                                        |
 +===============================+==============================================+
-| Cells placed                  | 195: 24 acf_sedff_recirc_1, 7 kit flip-flops,|
+| Cells placed                  | 195: 20 acf_sedff_recirc_1,                  |
+|                               | 4 acf_sedff_gated_1, 7 kit flip-flops,       |
 |                               | 73 kit gates, 41 buffers and clock buffers,  |
 |                               | 50 tap cells                                 |
 +-------------------------------+----------------------------------------------+
-| Fill and decap cells          | 335                                          |
+| Fill and decap cells          | 337                                          |
 +-------------------------------+----------------------------------------------+
-| Die area                      | 67.2 um x 67.2 um (4516 um\ :sup:`2`)        |
+| Die area                      | 68.1 um x 68.1 um (4631 um\ :sup:`2`)        |
 +-------------------------------+----------------------------------------------+
-| Cell area in the core         | 2165 um\ :sup:`2` of 4029 um\ :sup:`2`       |
+| Cell area in the core         | 2220 um\ :sup:`2` of 4086 um\ :sup:`2`       |
 +-------------------------------+----------------------------------------------+
-| Utilisation                   | 53.7 %                                       |
+| Utilisation                   | 54.3 %                                       |
 +-------------------------------+----------------------------------------------+
-| Worst setup slack at 20 ns    | 14.45 ns                                     |
+| Worst setup slack at 20 ns    | 14.47 ns                                     |
 +-------------------------------+----------------------------------------------+
 | Worst hold slack              | 0.33 ns                                      |
 +-------------------------------+----------------------------------------------+
-| Wire length                   | 2464 um (met1 984, met2 1269, met3 159,      |
-|                               | met4 51)                                     |
+| Wire length                   | 2556 um (met1 1006, met2 1338, met3 192,     |
+|                               | met4 19)                                     |
 +-------------------------------+----------------------------------------------+
 | Macros                        | none (block/macros.tcl)                      |
 +-------------------------------+----------------------------------------------+

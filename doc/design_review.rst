@@ -332,3 +332,71 @@ wires keep clear of, and it now does.
      - From step 3. make block in every CI run, which stops when a pin has no
        access point, the routed check of signoff (DRC and LVS of the routed
        block), and the lef check of signoff on the cell.
+
+Routing counter24 again with acf_sedff_gated_1 in step 4 found a second
+fault of the same kind, which the fix below closes for every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2
+     - The flow's router reached the SCE pin of two gated instances through
+       its li1 with its own li1-to-met1 via (VIA_L1M1_PR_MR), placed 0.01 um
+       from an mcon of the cell. Magic writes no cut layer into the LEF, so
+       the router could not see the cell's mcons, and the routed block
+       failed mcon.2 and ct.2 in signoff's routed check.
+     - high
+     - magic/views.tcl adds every mcon of the .mag to the cell's LEF as an
+       OBS on layer mcon, so the router keeps its vias clear of them. Both
+       cells' LEFs were rebuilt and the block routed again with 0 DRC
+       errors.
+     - From step 4, the routed check of signoff in every CI run, and the
+       rebuilt check of each LEF.
+
+6. The Clock Gate of the Gated Cell
+===================================
+
+A schematic simulation of a conventional clock gate, made while planning the
+gated cell, found one more fault in the plan. Its fix sets a budget in gates
+for CLK rather than a circuit, and the gate of acf_sedff_gated_1 was drawn to
+that budget with a structure of its own. The latch of that gate keeps its
+state through two clocked keepers instead of the weak keeper (L = 2 um) of
+the simulated structure in the architecture, Section 2, so no keeper is
+ratioed and none has to be overpowered when the latch opens.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A conventional clock gate of minimum devices (a CLK inverter, a latch
+       with clocked input and feedback, a NAND and an inverter) spends
+       13 fJ on an ignored clock at tt before wiring. It puts 2.7 fF on CLK,
+       and its CLK inverter toggles on every clock. With plausible wiring it
+       spends about 21 fJ, against the 12 fJ that the specification allows
+       for e_low of the gated cells.
+     - high
+     - The gate puts at most three minimum gates on CLK and toggles no
+       internal node on an ignored clock (Section 2). In acf_sedff_gated_1
+       CLK reaches three devices: the two clocked devices of the NAND and
+       the clocked p-device of the latch's pull-up. The latch's n-side clock
+       is the NAND output, its high keeper is a p-device gated by that
+       output, and its low keeper shares the NAND's clocked n-device.
+     - From step 4, the glitch test (bench/glitch.tcl, make glitch) on the
+       extracted netlist at both corners in every CI run, which the fault
+       gate_latch_inverted must fail, and the devices on CLK listed in
+       acf_sedff_gated_1 Clock-Gated Scan-Enable Flip-Flop, Section 3. From
+       step 5, the spec rows e_low_acf_sedff_gated_1 at both corners and
+       the goal e_low_ratio_acf_sedff_gated_1 in the energy bench. Until
+       then those rows stay on the pending list.

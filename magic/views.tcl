@@ -163,6 +163,51 @@ proc check_output {path pattern} {
 # Views
 # ----------------------------------------------------------------------------
 
+# Magic writes no cut layers into the LEF, so a block router that reaches a
+# li1 pin through its own mcon cannot see the cell's mcons and may drop one
+# too close. Every mcon of the .mag is added to the LEF as an obstruction.
+proc mcon_obstructions {mag lef} {
+    set channel [open $mag r]
+    set inside 0
+    set rectangles {}
+    while {[gets $channel line] >= 0} {
+        if {[string match "<< *" $line]} {
+            set inside [expr {$line eq "<< viali >>"}]
+        } elseif {$inside} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+                close $channel
+                file delete $lef
+                fail "$mag: unreadable mcon line '$line'"
+            }
+            lappend rectangles [format "        RECT %.3f %.3f %.3f %.3f ;" \
+                [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+        }
+    }
+    close $channel
+    if {[llength $rectangles] == 0} {
+        file delete $lef
+        fail "$mag has no mcon"
+    }
+
+    set channel [open $lef r]
+    set text [read $channel]
+    close $channel
+    set layer "      LAYER mcon ;\n[join $rectangles \n]\n"
+    if {[regexp -indices -lineanchor {^  OBS\n} $text where]} {
+        set at [expr {[lindex $where 1] + 1}]
+        set text "[string range $text 0 [expr {$at - 1}]]$layer[string range $text $at end]"
+    } elseif {[regexp -indices -lineanchor {^END [^\n]+\n(?=\s*END LIBRARY)} $text where]} {
+        set at [lindex $where 0]
+        set text "[string range $text 0 [expr {$at - 1}]]  OBS\n${layer}  END\n[string range $text $at end]"
+    } else {
+        file delete $lef
+        fail "$lef has neither an OBS section nor a macro end"
+    }
+    set channel [open $lef w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc views {} {
     global cell
 
@@ -228,6 +273,7 @@ proc views {} {
         fail "Magic could not open $lef"
     }
     check_output $lef "^MACRO $cell\$"
+    mcon_obstructions $mag $lef
 
     # Extraction files go to the build folder, never beside the source.
     extract path $ext

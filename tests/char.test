@@ -206,9 +206,31 @@ test corner-name {a corner is read from its name} -body {
     cells::corner ss_100C_1v60
 } -result {name ss_100C_1v60 process ss temp 100 vdd 1.6}
 
+test corner-cold {a corner below zero is read from its name} -body {
+    cells::corner ff_n40C_1v95
+} -result {name ff_n40C_1v95 process ff temp -40 vdd 1.95}
+
+test corner-short-digits {a corner name with too few digits is refused, not read as 1.08 V} -body {
+    cells::corner tt_25C_1v8
+} -returnCodes error -match glob -result {*not a corner name*}
+
 test corner-wrong-kit {a corner named for another kit is refused} -body {
     cells::corner nokit_025C_1v80
 } -returnCodes error -match glob -result {*not a corner name*}
+
+test enable-gated {the latched enable of a gated cell is DE or SCE, in both orders} -body {
+    set gated [cells::describe acf_sedff_gated_1]
+    list [cells::enable $gated {CLK 1 D 0 DE 1 SCD 0 SCE 0}] [cells::enable $gated {CLK 1 D 0 DE 0 SCD 0 SCE 1}] \
+        [cells::enable $gated {CLK 1 D 1 DE 0 SCD 1 SCE 0}]
+} -result {1 1 0}
+
+test enable-recirc {a cell without an enable latch has none} -body {
+    cells::enable [cells::describe acf_sedff_recirc_1] {CLK 1 D 0 DE 1 SCD 0 SCE 1}
+} -result 0
+
+test enable-missing-pin {a state without SCE is refused} -body {
+    cells::enable [cells::describe acf_sedff_gated_1] {CLK 1 D 0 DE 0 SCD 0}
+} -returnCodes error -match glob -result {*SCE*}
 
 test family-unknown {a cell of no known family is refused} -body {
     cells::describe nokit_dff_1

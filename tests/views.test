@@ -172,10 +172,25 @@ test views-lef-pins {a signal pin keeps its li1 shape and the rest is obstructio
     set lef [read_file [file join $build lef acf_probe_1.lef]]
     list \
         [regexp {PIN A\n.*?LAYER li1 ;\n\s*RECT 0\.145 1\.000 0\.315 1\.700 ;.*?END A\n} $lef] \
-        [regexp {\n  OBS\n\s*LAYER li1 ;\n\s*RECT 0\.605 1\.000 0\.775 1\.700 ;\n  END\n} $lef] \
+        [regexp {\n  OBS\n.*\n\s*LAYER li1 ;\n\s*RECT 0\.605 1\.000 0\.775 1\.700 ;\n  END\n} $lef] \
         [regexp {SITE unithd ;} $lef] \
         [regexp {CLASS CORE ;} $lef]
 } -result {1 1 1 1}
+
+# The probe's two rail mcons, at 5 nm a unit: rect 75 527 109 561 and
+# rect 75 -17 109 17.
+test views-lef-mcon {every mcon of the layout is an obstruction in the LEF} -body {
+    set lef [read_file [file join $build lef acf_probe_1.lef]]
+    regexp {\n  OBS\n\s*LAYER mcon ;\n\s*RECT 0\.375 2\.635 0\.545 2\.805 ;\n\s*RECT 0\.375 -0\.085 0\.545 0\.085 ;\n\s*LAYER li1 ;} $lef
+} -result 1
+
+test views-lef-no-mcon {a layout without an mcon fails and leaves no LEF} -body {
+    set text [read_file $probe]
+    regsub {<< viali >>\n(rect [^\n]*\n)*} $text "" text
+    set mag [write_file [file join $scratch nomcon acf_probe_1.mag] $text]
+    set nomcon [file join $scratch nomcon build]
+    list {*}[refused acf_probe_1 $mag $nomcon "has no mcon"] [file exists [file join $nomcon lef acf_probe_1.lef]]
+} -result {1 1 0}
 
 test views-spice {the netlist holds the cell with its ports} -body {
     regexp -line -inline {^\.subckt acf_probe_1 .*$} [read_file [file join $build magic acf_probe_1.spice]]

@@ -22,7 +22,7 @@ module acf_sedff_recirc_1 (
         Q <= (D&DE&~SCE) | (Q&~DE&~SCE) | (SCD&SCE);
 
     specify
-        (posedge CLK => (Q : D)) = (0.7189, 0.6370);
+        (posedge CLK => (Q : D)) = (0.7192, 0.6371);
         $setuphold(posedge CLK, D, 0.5944, -0.1782);
         $setuphold(posedge CLK, DE, 0.5726, -0.1827);
         $setuphold(posedge CLK, SCD, 0.2888, -0.0762);

@@ -57,10 +57,16 @@ def run(specname, cdl, out, iters=12):
     layers = router.LAYERS
     wire_blocked = {n: [maze.blocked(l, n, router.HALF_WIDTH[l]) for l in layers] for n in nets}
     via_blocked = {n: [maze.blocked(l, n, router.VIA_HALF_SIZE[l]) for l in layers] for n in nets}
+    # mcon spacing holds between contacts of one net too, such as a pin
+    # pad's own mcon and a via that a wire drops beside it
+    contacts = maze.near_contacts()
+    for n in nets: via_blocked[n][0] |= contacts
+    pads = getattr(cell, 'pin_shapes', {})
     routed = {n: [] for n in nets}
     wire_mask = {n: [np.zeros((maze.nx, maze.ny), np.int16)]*2 for n in nets}
     via_mask = {n: [np.zeros((maze.nx, maze.ny), np.int16)]*2 for n in nets}
     centre = {n: [np.zeros((maze.nx, maze.ny), bool)]*2 for n in nets}
+    via_centre = {n: np.zeros((maze.nx, maze.ny), bool) for n in nets}
     history = [np.zeros((maze.nx, maze.ny), np.float32) for _ in layers]
     pressure = 0.5
     for it in range(iters):
@@ -69,22 +75,33 @@ def run(specname, cdl, out, iters=12):
             via_occupancy = [sum(via_mask[m][k] for m in nets if m != n) for k in (0, 1)]
             penalty = [history[k] + pressure * 20 * occupancy[k] for k in (0, 1)]
             via_penalty = [history[k] + pressure * 20 * via_occupancy[k] for k in (0, 1)]
-            terminals = [[['locali', *t[1], n]] for t in cell.terminals[n]]
+            terminals = [[['locali', *t[1], n]] + ([[pads[n][0], *pads[n][1], n]] if n in pads and i == cell.pad_terminal[n] else [])
+                         for i, t in enumerate(cell.terminals[n])]
             tree = list(terminals[0]); rest = terminals[1:]; new_all = []; centres = [np.zeros((maze.nx, maze.ny), bool), np.zeros((maze.nx, maze.ny), bool)]
+            vias = np.zeros((maze.nx, maze.ny), bool)
+            own = np.zeros((maze.nx, maze.ny), bool)
             ok = True
             while rest:
                 rest.sort(key=lambda t: min(abs((a[1]+a[3])/2-(b[1]+b[3])/2)+abs((a[2]+a[4])/2-(b[2]+b[4])/2) for a in tree for b in t))
                 t = rest.pop(0)
                 src = [maze.inside(l, tree) & ~wire_blocked[n][k] for k, l in enumerate(layers)]
                 dst = [maze.inside(l, t) & ~wire_blocked[n][k] for k, l in enumerate(layers)]
-                path = astar(maze, n, src, dst, wire_blocked[n], via_blocked[n], penalty, via_penalty)
+                path = astar(maze, n, src, dst, wire_blocked[n], [via_blocked[n][0] | own, via_blocked[n][1]], penalty, via_penalty)
                 if path is None: ok = False; break
                 new = maze.to_shapes(n, path)
                 for (li, ix, iy, d) in path: centres[li][ix, iy] = True
+                # a later branch of the net may share one of these vias but not crowd it
+                reach = (router.SPACING['viali'] + 170) // router.GRID_PITCH - 1
+                for a, b in zip(path, path[1:]):
+                    if a[0] != b[0]:
+                        vias[a[1], a[2]] = True
+                        own[max(0, a[1]-reach):a[1]+reach+1, max(0, a[2]-reach):a[2]+reach+1] = True
+                own &= ~vias
                 new_all += new; tree += new + t
-            routed[n] = new_all; centre[n] = centres
+            routed[n] = new_all; centre[n] = centres; via_centre[n] = vias
             wire_mask[n] = [mask(maze, new_all, l, router.HALF_WIDTH[l], router.HALF_WIDTH[l]) for l in layers]
             via_mask[n] = [mask(maze, [s for s in new_all if s[0] != 'viali'], l, *(lambda h: h if isinstance(h, tuple) else (h, h))(router.VIA_HALF_SIZE[l])) for l in layers]
+            via_mask[n][0] = via_mask[n][0] | mask(maze, new_all, 'viali', 85, 85)
             if not ok: print('  unroutable', n)
         # conflicts: a net's own shapes inside another net's occupancy
         conflicts = 0
@@ -92,6 +109,9 @@ def run(specname, cdl, out, iters=12):
         for n in nets:
             for k in (0, 1):
                 bad = centre[n][k] & ((total[k] - wire_mask[n][k]) > 0)
+                # a via pad is wider than a wire, so vias are checked against the other nets' via masks
+                via_total = sum(via_mask[m][k] for m in nets if m != n)
+                bad |= via_centre[n] & (via_total > 0)
                 count = int(bad.sum())
                 if count:
                     conflicts += 1

@@ -106,7 +106,7 @@ class Cell:
             if options.get('no_contact'): continue
             wide = options.get('wide')
             strap = g['n_net'] == g['p_net'] and g['n_net'] not in RAILS
-            for side in ('n', 'p'):
+            for side in options.get('sides', ('n', 'p')):
                 net = g[side+'_net']
                 if side == 'n':
                     if net == 'VGND':
@@ -160,9 +160,10 @@ class Cell:
     # another contact of a pin, and track another met1 track, with the li1
     # stretched to reach it.
     def pin_pads(self, terminal, track):
-        self.pin_shapes = {}
+        self.pin_shapes = {}; self.pad_terminal = {}
         for pin in SIGNAL_PINS:
-            _, (x0, y0, x1, y1) = self.terminals[pin][terminal.get(pin, 0)]
+            self.pad_terminal[pin] = terminal.get(pin, 0)
+            _, (x0, y0, x1, y1) = self.terminals[pin][self.pad_terminal[pin]]
             x = (x0 + x1) // 2
             if pin in track:
                 y = track[pin]

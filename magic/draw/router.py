@@ -7,7 +7,7 @@ import numpy as np
 GRID_PITCH     = 10
 LAYERS         = ['locali', 'metal1']
 HALF_WIDTH     = {'locali': 85, 'metal1': 85}                # half width of a wire
-SPACING        = {'locali': 170, 'metal1': 140}              # spacing to other nets
+SPACING        = {'locali': 170, 'metal1': 140, 'viali': 190}  # spacing to other nets
 VIA_HALF_SIZE  = {'locali': (85, 85), 'metal1': (145, 115)}  # footprint of an mcon on each layer
 EDGE_CLEARANCE = {'locali': 85, 'metal1': 70}                # half spacing kept from the side edges
 STEP           = {"locali": (1.5, 1.0), "metal1": (1.0, 3.0)}
@@ -42,6 +42,16 @@ class Router:
         b[:int(np.ceil(edge / GRID_PITCH)), :] = True
         b[self.nx - int(np.ceil(edge / GRID_PITCH)):, :] = True
         return b
+
+    def near_contacts(self):
+        """marks the centre points whose mcon would break mcon spacing to a drawn one"""
+        m = np.zeros((self.nx, self.ny), dtype=bool)
+        reach = SPACING['viali'] + 85
+        for s in self.shapes('viali'):
+            ix0 = max(0, int(np.floor((s[1] - reach) / GRID_PITCH)) + 1); ix1 = min(self.nx, int(np.ceil((s[3] + reach) / GRID_PITCH)))
+            iy0 = max(0, int(np.floor((s[2] - reach - self.y0) / GRID_PITCH)) + 1); iy1 = min(self.ny, int(np.ceil((s[4] + reach - self.y0) / GRID_PITCH)))
+            if ix0 < ix1 and iy0 < iy1: m[ix0:ix1, iy0:iy1] = True
+        return m
 
     def inside(self, layer, shapes):
         # points whose wire square lies wholly inside a shape, so that joins leave no slivers

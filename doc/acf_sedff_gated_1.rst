@@ -1,0 +1,206 @@
+.. ===========================================================================
+.. acf_sedff_gated_1.rst  Clock-gated scan-enable flip-flop datasheet
+.. ===========================================================================
+
+==================================================
+acf_sedff_gated_1 Clock-Gated Scan-Enable Flip-Flop
+==================================================
+
+1. Design
+=========
+
+acf_sedff_gated_1 is the clock-gated rival of release one. At the rising edge
+of CLK it stores SCD while SCE is high, D while SCE is low and DE is high, and
+keeps Q otherwise. Instead of recirculating Q through an input mux, it stops
+its own clock: a latch samples DE OR SCE while CLK is low, and the core is
+clocked by CLK AND that latched enable. A clock that the cell ignores
+therefore moves only the gate's own CLK devices, which is what a counter bit
+sees on most clocks.
+
+The master-slave core, the local clock buffer and the output stage are those
+of acf_sedff_recirc_1, copied by hand, so that the study compares the enable
+and scan structures alone. The core's input is an inverting 2:1 scan mux.
+
+2. Pins
+=======
+
+The pins follow the port order of the kit's scan-enable flip-flop.
+
++-------+-----------+--------------------------------------------------+
+| Pin   | Direction | Description                                      |
++=======+===========+==================================================+
+| CLK   | input     | clock, rising edge                               |
++-------+-----------+--------------------------------------------------+
+| D     | input     | data, stored when DE is high and SCE low         |
++-------+-----------+--------------------------------------------------+
+| DE    | input     | data enable                                      |
++-------+-----------+--------------------------------------------------+
+| SCD   | input     | scan data, stored when SCE is high               |
++-------+-----------+--------------------------------------------------+
+| SCE   | input     | scan enable                                      |
++-------+-----------+--------------------------------------------------+
+| VGND  | inout     | ground rail                                      |
++-------+-----------+--------------------------------------------------+
+| VNB   | inout     | p-well body                                      |
++-------+-----------+--------------------------------------------------+
+| VPB   | inout     | n-well body                                      |
++-------+-----------+--------------------------------------------------+
+| VPWR  | inout     | supply rail                                      |
++-------+-----------+--------------------------------------------------+
+| Q     | output    | stored bit                                       |
++-------+-----------+--------------------------------------------------+
+
+3. Clock Gate
+=============
+
+The gate is built from the nets below, named as in the schematic
+(cells/sedff_gated/acf_sedff_gated_1.cdl).
+
++-------+-------------------------------------------------------------+
+| Net   | Function                                                    |
++=======+=============================================================+
+| hold  | NOR of DE and SCE, high when the cell is to hold            |
++-------+-------------------------------------------------------------+
+| en    | latched enable, follows NOT hold while CLK is low           |
++-------+-------------------------------------------------------------+
+| enb   | NOT en                                                      |
++-------+-------------------------------------------------------------+
+| gclkb | NAND of CLK and en                                          |
++-------+-------------------------------------------------------------+
+| gclk  | NOT gclkb, the clock of the core                            |
++-------+-------------------------------------------------------------+
+
+The latch has no CLK inverter. While CLK is low, gclkb is high whatever en
+is, so the latch's pull-up (a p-device on CLK in series with a p-device on
+hold) and its pull-down (an n-device on hold in series with an n-device on
+gclkb) drive en from hold. When CLK rises both paths close: the pull-up
+through CLK, and the pull-down through gclkb, which falls if en is high.
+
+Both keepers are clocked. While CLK is high and en is high, gclkb is low and
+a p-device on gclkb holds en high. While CLK is high and en is low, an
+n-device on enb holds en low through the NAND's own clocked n-device, which
+it shares. Neither keeper conducts while the latch is open, so no keeper is
+ratioed against the pull-up or pull-down, and a change of DE or SCE while CLK
+is high cannot reach gclk.
+
+On a clock that the cell ignores, en stays low and gclkb stays high, and CLK
+moves only the gates of the three devices in the table below. No internal
+node toggles.
+
++--------+---------+-----------------------------------+-------------------+
+| Device | Type    | Role                              | W / L (um)        |
++========+=========+===================================+===================+
+| MPNA0  | p, hvt  | NAND pull-up                      | 0.42 / 0.15       |
++--------+---------+-----------------------------------+-------------------+
+| MNNA0  | n       | NAND pull-down, shared by the     | 0.42 / 0.15       |
+|        |         | latch's low keeper                |                   |
++--------+---------+-----------------------------------+-------------------+
+| MPLU0  | p, hvt  | latch pull-up                     | 0.42 / 0.15       |
++--------+---------+-----------------------------------+-------------------+
+
+DE and SCE have an ordinary setup and hold about the rising edge of CLK. The
+hold is set by the race between the NAND's fall and the pull-down, and is
+given in Section 5.
+
+4. Layout
+=========
+
+The cell is 46 sites wide (21.16 um by 2.72 um, 57.555 um\ :sup:`2`),
+against 37 sites for acf_sedff_recirc_1. The specification's area goal is
+36 sites, and the cell stands on the pending list against it.
+Its 54 devices stand in 27 columns in six diffusion islands, in the order:
+the NAND's clocked pair with the enb inverter, the latch with the NAND's
+other pair and the AND's inverter, the NOR, the scan mux with the master
+latch, the local clock buffer, and the slave latch with the output stage.
+The layout was drawn with the drawing aid of the README, Section 5, from
+magic/draw/acf_sedff_gated_1.py.
+
+5. Characterised Figures
+========================
+
+The figures below come from the Liberty that ``make lib`` wrote on
+2026-12-20 from the sign-off netlists, beside those of acf_sedff_recirc_1.
+Delays, constraints and widths are read at 0.15 ns slews and 5 fF on Q, as
+char/verilog.tcl reads them for the Verilog models. CLK energy is the rise and
+fall of CLK with Q unchanged at 0.122 ns slew, in the Liberty's two enable
+states.
+
++-------------------------------+-------------------+-------------------+
+| Figure                        | tt_025C_1v80      | ss_100C_1v60      |
+|                               | gated / recirc    | gated / recirc    |
++===============================+===================+===================+
+| CLK capacitance (fF)          | 2.90 / 1.66       | 2.82 / 1.61       |
++-------------------------------+-------------------+-------------------+
+| CLK energy, !DE&!SCE (fJ)     | 0.04 / 50.9       | 0.01 / 40.6       |
++-------------------------------+-------------------+-------------------+
+| CLK energy, DE&!SCE (fJ)      | 90.9 / 50.8       | 72.1 / 40.6       |
++-------------------------------+-------------------+-------------------+
+| CLK to Q, rise / fall (ns)    | 0.683 / 0.803     | 1.174 / 1.388     |
+|                               | 0.719 / 0.637     | 1.239 / 1.087     |
++-------------------------------+-------------------+-------------------+
+| Setup / hold of D (ns)        | 0.139 / 0.132     | 0.234 / 0.213     |
+|                               | 0.594 / -0.178    | 1.088 / -0.351    |
++-------------------------------+-------------------+-------------------+
+| Setup / hold of DE (ns)       | 0.532 / -0.226    | 0.910 / -0.371    |
+|                               | 0.573 / -0.183    | 1.088 / -0.357    |
++-------------------------------+-------------------+-------------------+
+| Setup / hold of SCE (ns)      | 0.526 / 0.148     | 0.901 / 0.239     |
+|                               | 0.386 / -0.077    | 0.669 / -0.167    |
++-------------------------------+-------------------+-------------------+
+| Setup / hold of SCD (ns)      | 0.150 / 0.132     | 0.255 / 0.215     |
+|                               | 0.289 / -0.076    | 0.495 / -0.165    |
++-------------------------------+-------------------+-------------------+
+| CLK width, high / low (ns)    | 0.231 / 0.548     | 0.445 / 0.908     |
+|                               | 0.383 / 0.538     | 0.714 / 0.873     |
++-------------------------------+-------------------+-------------------+
+| Mean leakage (nW)             | 0.105 / 0.087     | 0.105 / 0.086     |
++-------------------------------+-------------------+-------------------+
+
+In each two-line cell the gated figure is on the first line and the recirc
+figure on the second. The gated cell pays for its gate on an enabled clock,
+where the NAND, the AND's inverter and the local clock buffer all switch, and
+in its data hold: gclk reaches the core through three more stages than CLK
+does in acf_sedff_recirc_1, so D, SCD and SCE must be held about 0.13 ns at
+tt. DE needs no hold, because once gclkb has fallen the latch's pull-down
+cannot open. On an ignored clock the CLK entry is under 0.05 fJ at both corners, because
+no internal node moves and the charge of the CLK pin itself is not part of
+the entry. That charge (the CLK capacitance above times VDD squared, about
+9 fJ at tt) is most of e_low, the figure that the specification bounds and
+the energy bench of step 5 will judge.
+
+6. Glitch Test
+==============
+
+``make glitch`` runs bench/glitch.tcl on the cell's sign-off netlist at each
+corner, in one ngspice transient of 72 cycles at a 10 ns period with 150 ps
+ramps and 5 fF on Q. Each of six events (DE rising, DE falling, SCE rising,
+SCE falling, and DE and SCE moving in opposite directions) is placed while
+CLK is high at 0.3, 0.6, 1.2, 2.5, 4.0 and 4.6 ns after the rising edge, and
+owns the two cycles that follow. A cycle whose rising edge saw the enable
+high must keep gclk above 90 % of VDD from 0.5 ns after that edge until CLK
+falls, and below 10 % from 0.5 ns after CLK falls. Any other cycle must keep
+gclk below 10 % throughout. Where the enable changes, en must cross 50 % of
+VDD after CLK falls, and within the least CLK low width of the cell's
+Liberty at that corner.
+
+The table below gives the runs of ``make glitch`` on the sign-off netlist of
+2026-12-20. Every event passed at both corners, with gclk above 99.9 % of VDD
+while enabled and under 0.01 V otherwise.
+
++--------------+--------+--------+--------------------+------------------+----------+
+| Corner       | Events | Failed | Longest en settling| Least CLK low    | Run time |
++==============+========+========+====================+==================+==========+
+| tt_025C_1v80 | 36     | 0      | 0.345 ns           | 0.459 ns         | 19 s     |
++--------------+--------+--------+--------------------+------------------+----------+
+| ss_100C_1v60 | 36     | 0      | 0.563 ns           | 0.808 ns         | 26 s     |
++--------------+--------+--------+--------------------+------------------+----------+
+
+The fault gate_latch_inverted rewrites the sign-off netlist so that the
+latch opens while CLK is high, and the test must fail on it.
+
+7. Open Items
+=============
+
+The area goal is not met (Section 4). The specification's bound of 12 fJ on
+e_low is judged by the energy bench of step 5, so its rows stay on the
+pending list until then.

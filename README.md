@@ -33,19 +33,23 @@ The table below gives what each part of the Liberty holds.
 | leakage | operating point of every input state and stored bit, every source counted, at ngspice's default gmin as signoff uses |
 | energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, and the extra energy of a clock edge that switches Q less the load's C V^2 |
 
+The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitch`, which runs bench/glitch.tcl on the cell's sign-off netlist at each corner. DE and SCE change while CLK is high, at six offsets after the rising edge and in every order, and the gated clock must neither lose nor gain a pulse. The latched enable must also settle, after CLK falls, within the least CLK low width that the cell's Liberty gives at that corner. The cell's datasheet, doc/acf_sedff_gated_1.rst, gives the results.
+
 ## 4. Counter block
 
 `make block` places and routes counter24 (block/counter24.v) with the OpenROAD flow scripts on platform sky130hd, in its own run folder build/block, from the committed LEF and tt_025C_1v80 Liberty and the GDS just built. It prints the flow's wall time and fails when the routed block holds a macro. `make counter24-rtl` and `make counter24-routed` run the Icarus Verilog testbench block/counter24_tb.v, one simulation per case in tests/cases/counter24/, on block/counter24.v and on the flow's final netlist. The block is described in doc/counter24.rst.
 
 ## 5. Layout
 
-Each cell's .mag under cells/ is the source of its layout, and no build step writes it. The layout of acf_sedff_recirc_1 was drawn from a column list written by hand (magic/draw/acf_sedff_recirc_1.py): the pairs of NMOS and PMOS devices, the width of every diffusion gap and the row of every poly contact. magic/draw/negotiate.py places those columns and wires li1 and met1 with a maze router, and magic/draw/paint.tcl paints the result in Magic and saves the .mag. The cell is redrawn with:
+Each cell's .mag under cells/ is the source of its layout, and no build step writes it. Each layout was drawn from a column list written by hand (magic/draw/CELL.py): the pairs of NMOS and PMOS devices, the width of every diffusion gap and the row of every poly contact. magic/draw/negotiate.py places those columns and wires li1 and met1 with a maze router, and magic/draw/paint.tcl paints the result in Magic and saves the .mag. A cell is redrawn with, for acf_sedff_gated_1:
 
-    python3 magic/draw/negotiate.py magic/draw/acf_sedff_recirc_1.py cells/sedff_recirc/acf_sedff_recirc_1.cdl build/acf_sedff_recirc_1.paint 40
-    ACF_CELL=acf_sedff_recirc_1 ACF_SHAPES=build/acf_sedff_recirc_1.paint ACF_OUT=cells/sedff_recirc/acf_sedff_recirc_1 \
+    python3 magic/draw/negotiate.py magic/draw/acf_sedff_gated_1.py cells/sedff_gated/acf_sedff_gated_1.cdl build/acf_sedff_gated_1.paint 40
+    ACF_CELL=acf_sedff_gated_1 ACF_SHAPES=build/acf_sedff_gated_1.paint ACF_OUT=cells/sedff_gated/acf_sedff_gated_1 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/draw/paint.tcl
 
-Every signal pin has a met1 pad over its li1 contact, placed on a met1 track and reaching a met2 track, so that a block router can drop a via1 on it. The drawing scripts need Python with NumPy. They are a drawing aid, not part of the build or of CI.
+Every signal pin has a met1 pad over its li1 contact, placed on a met1 track and reaching a met2 track, so that a block router can drop a via1 on it. magic/views.tcl also writes every mcon of the cell into its LEF as an obstruction, because a router that reaches a li1 pin with its own mcon must keep clear of the cell's. The drawing scripts need Python with NumPy. They are a drawing aid, not part of the build or of CI.
+
+The router was given two rules while acf_sedff_gated_1 was drawn: a pin's pad is part of its terminal, and every mcon keeps its 0.19 um spacing from other mcons, those of its own net included. acf_sedff_recirc_1 was drawn before these rules and has not been redrawn, so the commands above now route it differently from its committed .mag.
 
 ## 6. Sign-off
 
