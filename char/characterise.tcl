@@ -179,10 +179,10 @@ proc char::window_energy {results name from to} {
 
 # Clock edges rise every 10 ns from 2 ns. D rises before the third edge and
 # falls before the fifth, so Q holds at 0, rises, holds at 1 and falls.
-# Each energy window runs from 1.5 ns before an edge to 3.5 ns after CLK
-# falls, and D and the side pins change 1.75 ns before the next window opens:
-# a gated cell's master follows D while CLK is low, and at ss_100C_1v60 it
-# was still switching 0.5 ns after the change.
+# The energy of an edge is taken from 1.5 ns before it to 1.5 ns after CLK
+# falls, and D and the side pins change 1.75 ns before the next edge's window
+# opens: a gated cell's master follows D while CLK is low, and at
+# ss_100C_1v60 it was still switching 0.5 ns after the change.
 proc char::arc_run {slew load} {
     variable job
     variable side_slew
