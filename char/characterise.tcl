@@ -449,12 +449,15 @@ proc char::leakage {} {
 # A run starts from the operating point, where the deck's nodesets hold the
 # stored bit in the slave (and, with CLK high, in the master) and the other
 # pins sit at the case's levels, so no first edge is needed. The first ramp
-# starts at 0.3 ns and the run ends 2.5 ns after the edge under test, with
+# starts at 0.3 ns and the run ends 6 ns after the edge under test, with
 # CLK still high, where the stored bit is read. Only the gap between the data
-# edge and the clock edge depends on the offset.
+# edge and the clock edge depends on the offset. The long tail is for the
+# enable latch of a gated cell: at ss_100C_1v60, with DE rising 0.75 ns
+# before a 500 ps clock edge, it resolves and stores DE more than 2.5 ns
+# after the edge.
 namespace eval char {
     variable lead 0.3
-    variable tail 2.5
+    variable tail 6.0
 }
 
 proc char::store {bit {enable 0}} {

@@ -162,7 +162,10 @@ where the NAND, the AND's inverter and the local clock buffer all switch, and
 in its data hold: gclk reaches the core through three more stages than CLK
 does in acf_sedff_recirc_1, so D, SCD and SCE must be held about 0.13 ns at
 tt. DE needs no hold, because once gclkb has fallen the latch's pull-down
-cannot open. On an ignored clock the CLK entry is under 0.05 fJ at both corners, because
+cannot open. Near its setup limit the enable latch resolves slowly: at
+ss_100C_1v60, with DE rising 0.75 ns before a 500 ps clock edge, the cell
+stores DE more than 2.5 ns after the edge. The characteriser therefore reads
+the stored bit 6 ns after the edge under test. On an ignored clock the CLK entry is under 0.05 fJ at both corners, because
 no internal node moves and the charge of the CLK pin itself is not part of
 the entry. That charge (the CLK capacitance above times VDD squared, about
 9 fJ at tt) is most of e_low, the figure that the specification bounds and
