@@ -2,9 +2,9 @@
 .. acf_sedff_gated_1.rst  Clock-gated scan-enable flip-flop datasheet
 .. ===========================================================================
 
-==================================================
+===================================================
 acf_sedff_gated_1 Clock-Gated Scan-Enable Flip-Flop
-==================================================
+===================================================
 
 1. Design
 =========
