@@ -180,6 +180,27 @@ $(foreach corner,$(CORNERS),glitch-$(corner)):
 	    build/glitch/$(patsubst glitch-%,%,$@)
 
 # ----------------------------------------------------------------------------
+# Data pin energy
+# ----------------------------------------------------------------------------
+
+# Each data pin's rise and fall, in a low phase of CLK and across a falling
+# edge, against the Liberty of the corner. Like the glitch test, it reads the
+# netlist and Liberty as they lie in build/ and does not remake them, so that
+# the fault scd_energy_doubled can damage the Liberty.
+PIN_ENERGY := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),pin-energy-$(cell)-$(corner)))
+
+.PHONY: pin-energy $(PIN_ENERGY)
+
+pin-energy: $(PIN_ENERGY)
+
+define pin_energy_rule
+pin-energy-$(1)-$(2):
+	tclsh bench/pin_energy.tcl build/extracted/$(1).spice $(1) $(2) build/lib/acf__$(2).lib build/pin_energy/$(2)/$(1)
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call pin_energy_rule,$(cell),$(corner)))))
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
@@ -226,6 +247,7 @@ refresh: $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK_RESULTS)/6_final.gds
 test: lib verilog $(REPEAT) block
 	tclsh tests/run.tcl
 	$(MAKE) glitch
+	$(MAKE) pin-energy
 	$(MAKE) counter24-rtl
 	$(MAKE) counter24-routed
 	$(MAKE) signoff

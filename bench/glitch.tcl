@@ -66,9 +66,10 @@ proc glitch::schedule {} {
             }
             set after [expr {[dict get $levels DE] || [dict get $levels SCE]}]
 
+            # Both low phases latch the new level.
             set cycles [list \
-                [dict create index $index edge $edge enabled $before] \
-                [dict create index [expr {$index + 1}] edge [expr {$edge + $period}] enabled $after]]
+                [dict create index $index edge $edge enabled $before latched $after] \
+                [dict create index [expr {$index + 1}] edge [expr {$edge + $period}] enabled $after latched $after]]
             set event [dict create number $number name $name offset $offset change $change \
                 fall [expr {$edge + $period / 2.0}] cycles $cycles settle ""]
             if {$before != $after} {
@@ -158,21 +159,11 @@ proc glitch::write_deck {path corner netlist models ports schedule} {
     lappend lines "vd   d   0 0"
     lappend lines "vscd scd 0 0"
     dict for {pin events} [dict get $schedule waves] {
-        set points [wave::pwl 0 $events $vdd]
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl("
-        foreach {time volts} $points {
-            lappend lines "+ $time $volts"
-        }
-        lappend lines "+ )"
+        lappend lines {*}[wave::source [string tolower $pin] 0 $events $vdd]
     }
     lappend lines "cload q 0 $load"
 
-    lappend lines ".option klu method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
-    lappend lines ".end"
-
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ngspice::write_deck $path $lines
 }
 
 # ----------------------------------------------------------------------------
@@ -183,7 +174,8 @@ proc glitch::ns {value} {
     return [format %.6g [expr {$value * 1e-9}]]
 }
 
-# name -> meas text for every cycle and every settling event
+# name -> meas text for every cycle, the level of en before each rising
+# edge and every settling event
 proc glitch::measures {events vdd} {
     variable instance
     variable period
@@ -205,6 +197,7 @@ proc glitch::measures {events vdd} {
             } else {
                 lappend measures c${index}_peak "max $gclk from=[ns [expr {$edge - $ramp / 2.0}]] to=[ns $next]"
             }
+            lappend measures c${index}_en "find $en at=[ns $next]"
         }
         set direction [dict get $event settle]
         if {$direction ne ""} {
@@ -300,6 +293,36 @@ proc glitch::judge_cycle {cycle results vdd} {
     return [list $seen $problems]
 }
 
+# The latch must bring en to the rail that its enable calls for before CLK
+# rises again. An en held off its rail by a fighting device still gates the
+# clock, but draws static current and has lost part of its noise margin.
+# Returns {distance problems}, the distance in volts of en from that rail,
+# or "" where it was not measured.
+proc glitch::judge_rail {cycle results vdd} {
+    variable high_level
+    variable low_level
+    set index [dict get $cycle index]
+    set name  c${index}_en
+
+    if {![dict exists $results $name]} {
+        return [list "" [list "cycle $index: en was not measured before the next rising edge of CLK"]]
+    }
+    set level [dict get $results $name]
+    if {[dict get $cycle latched]} {
+        set distance [expr {$vdd - $level}]
+        set failed   [expr {$level <= $high_level * $vdd}]
+        set sense    high
+    } else {
+        set distance $level
+        set failed   [expr {$level >= $low_level * $vdd}]
+        set sense    low
+    }
+    if {$failed} {
+        return [list $distance [list "cycle $index left en off its rail: en was [volts $results $name] before the next rising edge of CLK with the enable $sense"]]
+    }
+    return [list $distance {}]
+}
+
 # Returns {delay problems}, the delay in ns from the falling 50 % point of CLK
 # to the 50 % crossing of en, or "" where it was not measured.
 proc glitch::judge_settling {event results limit} {
@@ -319,14 +342,19 @@ proc glitch::judge_settling {event results limit} {
     return [list $delay {}]
 }
 
-# Returns a dict of verdict (PASS or FAIL), line and delay.
+# Returns a dict of verdict (PASS or FAIL), line, delay and distance, the
+# farthest that en was from its rail.
 proc glitch::judge_event {event results vdd limit} {
     set seen {}
     set problems {}
+    set distances {}
     foreach cycle [dict get $event cycles] {
         lassign [judge_cycle $cycle $results $vdd] cycle_seen cycle_problems
         lappend seen $cycle_seen
         lappend problems {*}$cycle_problems
+        lassign [judge_rail $cycle $results $vdd] distance rail_problems
+        lappend distances $distance
+        lappend problems {*}$rail_problems
     }
     set delay ""
     set settle_problems {}
@@ -342,10 +370,10 @@ proc glitch::judge_event {event results vdd limit} {
     }
     set text [join $text ", "]
     set line [format "%s  %-16s  at %.1f ns  %s" $verdict [dict get $event name] [dict get $event offset] $text]
-    return [dict create verdict $verdict line $line delay $delay]
+    return [dict create verdict $verdict line $line delay $delay distance [longest $distances]]
 }
 
-# The longest delay of a list, ignoring the missing ones
+# The largest delay or distance of a list, ignoring the missing ones
 proc glitch::longest {delays} {
     set longest ""
     foreach delay $delays {
@@ -362,6 +390,8 @@ proc glitch::longest {delays} {
 
 proc glitch::main {netlist corner_name liberty folder} {
     variable cell
+    variable high_level
+    variable low_level
     variable step
     variable maximum_step
 
@@ -401,6 +431,7 @@ proc glitch::main {netlist corner_name liberty folder} {
 
     set failures 0
     set delays {}
+    set distances {}
     foreach event $events {
         set judged [judge_event $event $results $vdd $settle_limit]
         puts [dict get $judged line]
@@ -408,12 +439,19 @@ proc glitch::main {netlist corner_name liberty folder} {
             incr failures
         }
         lappend delays [dict get $judged delay]
+        lappend distances [dict get $judged distance]
     }
 
     set longest [longest $delays]
     if {$longest ne ""} {
         puts [format "glitch %s: longest en settling %.3f ns, limit %.3f ns (least CLK low width in %s)" \
             $corner_name $longest $settle_limit [file tail $liberty]]
+    }
+    set farthest [longest $distances]
+    if {$farthest ne ""} {
+        set band [expr {min(1.0 - $high_level, $low_level) * $vdd}]
+        puts [format "glitch %s: en at most %.3f V from its rail before a rising edge, limit %.3f V" \
+            $corner_name $farthest $band]
     }
     puts [format "glitch %s: one transient of %g ns, %.1f s" $corner_name [dict get $schedule stop] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]

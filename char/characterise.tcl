@@ -63,12 +63,7 @@ proc char::write_deck {path description corner netlist models} {
     }
     lappend sets "v(q)={vdd*bit}"
     lappend lines ".nodeset [join $sets { }]"
-    lappend lines ".option klu method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
-    lappend lines ".end"
-
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ngspice::write_deck $path $lines
 }
 
 # ----------------------------------------------------------------------------
@@ -391,31 +386,29 @@ proc char::leakage {} {
 
     # States are visited grouped by their enable, to reset the nodesets of a
     # gated cell once a group, and are listed in the order of their codes.
+    set groups [dict create 0 {} 1 {}]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels [dict create]
+        set alters {}
+        set terms {}
+        for {set i 0} {$i < $count} {incr i} {
+            set pin [lindex $inputs $i]
+            set level [expr {($code >> ($count - 1 - $i)) & 1}]
+            dict set levels $pin $level
+            lappend alters "alter v[string tolower $pin] dc=[expr {$level * $vdd}]"
+            lappend terms [expr {$level ? $pin : "!$pin"}]
+        }
+        dict lappend groups [cells::enable $description $levels] \
+            [list $code [dict values $levels] $alters $terms]
+    }
+
     set states {}
     foreach stored {0 1} {
-        set groups [dict create 0 {} 1 {}]
-        for {set code 0} {$code < (1 << $count)} {incr code} {
-            set levels [dict create]
-            for {set i 0} {$i < $count} {incr i} {
-                dict set levels [lindex $inputs $i] [expr {($code >> ($count - 1 - $i)) & 1}]
-            }
-            set enable [cells::enable $description $levels]
-            dict lappend groups $enable $code
-        }
         set found [dict create]
         foreach enable {0 1} {
-            foreach code [dict get $groups $enable] {
+            foreach entry [dict get $groups $enable] {
+                lassign $entry code levels commands when
                 store $stored $enable
-                set commands {}
-                set when {}
-                set levels {}
-                for {set i 0} {$i < $count} {incr i} {
-                    set pin [lindex $inputs $i]
-                    set level [expr {($code >> ($count - 1 - $i)) & 1}]
-                    lappend levels $level
-                    lappend commands "alter v[string tolower $pin] dc=[expr {$level * $vdd}]"
-                    lappend when [expr {$level ? $pin : "!$pin"}]
-                }
                 lappend when [expr {$stored ? "Q" : "!Q"}]
                 lappend commands "op" "print v(q) [join $currents { }]" "destroy all"
                 set values [ngspice::parse [ngspice::command $session $commands] [concat v(q) $currents]]

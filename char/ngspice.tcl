@@ -57,6 +57,15 @@ proc ngspice::transients {session} {
     return [dict get $sessions $session transients]
 }
 
+# Writes a deck from its lines, with the options that every deck of the
+# project shares and the closing .end
+proc ngspice::write_deck {path lines} {
+    lappend lines ".option klu method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16" ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------

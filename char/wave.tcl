@@ -63,3 +63,14 @@ proc wave::pwl {start events vdd} {
     }
     return $points
 }
+
+# The lines of a PWL voltage source from node name to ground, one point a
+# line, for a deck.
+proc wave::source {name start events vdd} {
+    set lines [list "v$name $name 0 pwl("]
+    foreach {time volts} [pwl $start $events $vdd] {
+        lappend lines "+ $time $volts"
+    }
+    lappend lines "+ )"
+    return $lines
+}

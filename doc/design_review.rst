@@ -394,9 +394,85 @@ ratioed and none has to be overpowered when the latch opens.
        is the NAND output, its high keeper is a p-device gated by that
        output, and its low keeper shares the NAND's clocked n-device.
      - From step 4, the glitch test (bench/glitch.tcl, make glitch) on the
-       extracted netlist at both corners in every CI run, which the fault
-       gate_latch_inverted must fail, and the devices on CLK listed in
+       extracted netlist at both corners in every CI run, which the faults
+       gate_latch_inverted, gate_latch_bypassed and high_keeper_always_on
+       must fail, and the devices on CLK listed in
        acf_sedff_gated_1 Clock-Gated Scan-Enable Flip-Flop, Section 3. From
        step 5, the spec rows e_low_acf_sedff_gated_1 at both corners and
        the goal e_low_ratio_acf_sedff_gated_1 in the energy bench. Until
        then those rows stay on the pending list.
+
+The clock gate as drawn was then given, with the requirements, the
+architecture and the schematic of acf_sedff_gated_1 and nothing else, to a
+reviewer who had no part in it. It reported no fault that it could show. It
+simulated the schematic at five corners, with wiring loads on every node,
+from power-up, with CLK held high for 100 us at ss_100C_1v60, and with edges
+of DE, SCE and CLK in random orders, and saw no wrong gated clock. Its decks
+were not kept in the project. It raised the three cautions below, none of
+which needs a change to the cell.
+
+- SCE is sampled twice, by the clock gate and by the scan mux. The gate's
+  window lies inside the setup and hold of SCE, provided that the fall setup
+  of SCE is characterised with DE low and D unlike Q. The characteriser
+  searches every side state of SCE, that one included.
+- The holds of D, SCD and SCE are positive at 1.5 ns clock slews, because
+  gclk reaches the core through the gate. The Liberty carries them.
+- Each femtofarad of wiring on CLK costs about 3.2 fJ an ignored clock at
+  tt_025C_1v80, so the CLK net must stay short.
+
+7. Found While Characterising
+=============================
+
+signoff's arcs check failed on one energy entry of step 4, and the first fix
+for it was given, with the requirements and the architecture, to a reviewer
+who had no part in it. The reviewer broke that fix with finding C1 below,
+and raised C2 against the counter model of the study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The Liberty gives SCD of acf_sedff_gated_1 39.11 fJ for a rise and a
+       fall when "SCE" at ss_100C_1v60, measured with CLK low and the master
+       open. signoff's runs give 13.37 fJ to 27.86 fJ. In its decks at that
+       corner every 10 ps SCD edge with SCE high and CLK low is a rise, and
+       every such fall has CLK high, so its largest figure is an open-master
+       rise and a closed-master fall (17.18 fJ and 10.32 fJ in the
+       characteriser's runs). At tt_025C_1v80 it pairs both edges in the low
+       phase and passes. A first fix split every data pin's entry into one
+       with "!CLK" and one with "CLK". The reviewer showed that an edge made
+       while CLK is high pays most of its energy when CLK next falls and the
+       master catches up (D of the gated cell at tt_025C_1v80: 5.5 fJ at
+       the edge and 19.6 fJ at the fall, against 23.7 fJ for the same edge
+       with CLK low). No entry holds that second part, and OpenSTA, which
+       weights each entry by the probability of its condition, then counts
+       24 % to 35 % less energy on D and DE than the cell spends.
+     - medium
+     - The split was dropped. Each data pin keeps its one entry, measured
+       with CLK low, which is what a lasting edge costs in either phase of
+       CLK. The arcs item stands on the pending list as a 'tool:' row, and
+       the project's own pin energy test stands in for it.
+     - From step 4. make pin-energy (bench/pin_energy.tcl) on both cells at
+       both corners in every CI run. It drives a toggled and a still
+       instance side by side and compares each rise and fall, inside a low
+       phase and across a falling edge of CLK, with the Liberty within
+       15 %. The test hand-inverter in tests/pin_energy.test checks the
+       method against C V\ :sup:`2` of a 100 fF load.
+   * - C2
+     - The counter model of the study sums a_i e_high plus (1 - a_i) e_low
+       over the bits, but DE is held in both figures, and DE of a counting
+       bit moves whenever the bits below it carry. In acf_sedff_gated_1 each
+       DE rise and fall costs 48.5 fJ at tt_025C_1v80, in the enable latch
+       and the NOR. Sixteen clocks from zero give 15 such pairs, about
+       45 fJ a clock that the model leaves out.
+     - medium
+     - The counter model adds each bit's DE transitions in the window times
+       half the rise plus fall energy of DE from the Liberty.
+     - Planned for step 7, with the counter model against the
+       transistor-level counter.

@@ -35,6 +35,8 @@ The table below gives what each part of the Liberty holds.
 
 The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitch`, which runs bench/glitch.tcl on the cell's sign-off netlist at each corner. DE and SCE change while CLK is high, at six offsets after the rising edge and in every order, and the gated clock must neither lose nor gain a pulse. The latched enable must also settle, after CLK falls, within the least CLK low width that the cell's Liberty gives at that corner. The cell's datasheet, doc/acf_sedff_gated_1.rst, gives the results.
 
+`make pin-energy` runs bench/pin_energy.tcl on every cell at every corner. It drives a toggled and a still instance of the sign-off netlist side by side, so that CLK, the side pins and leakage cancel in the difference of their supply energy, and it requires every rise and fall of every data pin, inside a low phase of CLK and across a falling edge, to lie within 15 % of the Liberty's figure at 10 ps. It stands in for the one arcs item that is open as a 'tool:' row on signoff/pending.
+
 ## 4. Counter block
 
 `make block` places and routes counter24 (block/counter24.v) with the OpenROAD flow scripts on platform sky130hd, in its own run folder build/block, from the committed LEF and tt_025C_1v80 Liberty and the GDS just built. It prints the flow's wall time and fails when the routed block holds a macro. `make counter24-rtl` and `make counter24-routed` run the Icarus Verilog testbench block/counter24_tb.v, one simulation per case in tests/cases/counter24/, on block/counter24.v and on the flow's final netlist. The block is described in doc/counter24.rst.
