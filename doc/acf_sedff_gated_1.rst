@@ -118,8 +118,10 @@ magic/draw/acf_sedff_gated_1.py.
 5. Characterised Figures
 ========================
 
-The figures below come from the Liberty that ``make lib`` wrote on
-2026-12-20 from the sign-off netlists, beside those of acf_sedff_recirc_1.
+The figures below come from the Liberty that ``make lib`` writes from the
+sign-off netlists (lib/acf__tt_025C_1v80.lib and lib/acf__ss_100C_1v60.lib as
+committed in bc31dce, which CI rebuilds and compares on every commit), beside
+those of acf_sedff_recirc_1.
 Delays, constraints and widths are read at 0.15 ns slews and 5 fF on Q, as
 char/verilog.tcl reads them for the Verilog models. CLK energy is the rise and
 fall of CLK with Q unchanged at 0.122 ns slew, in the Liberty's two enable
@@ -165,7 +167,8 @@ tt. DE needs no hold, because once gclkb has fallen the latch's pull-down
 cannot open. Near its setup limit the enable latch resolves slowly: at
 ss_100C_1v60, with DE rising 0.75 ns before a 500 ps clock edge, the cell
 stores DE more than 2.5 ns after the edge. The characteriser therefore reads
-the stored bit 6 ns after the edge under test. On an ignored clock the CLK entry is under 0.05 fJ at both corners, because
+the stored bit 6 ns after the edge under test. On an ignored clock the CLK
+entry is under 0.05 fJ at both corners, because
 no internal node moves and the charge of the CLK pin itself is not part of
 the entry. That charge (the CLK capacitance above times VDD squared, about
 9 fJ at tt) is most of e_low, the figure that the specification bounds and
@@ -184,26 +187,82 @@ high must keep gclk above 90 % of VDD from 0.5 ns after that edge until CLK
 falls, and below 10 % from 0.5 ns after CLK falls. Any other cycle must keep
 gclk below 10 % throughout. Where the enable changes, en must cross 50 % of
 VDD after CLK falls, and within the least CLK low width of the cell's
-Liberty at that corner.
+Liberty at that corner. Before every rising edge, en must also lie within
+10 % of VDD of the rail that the latched enable calls for. A latch node held
+off its rail by a fighting device still gates the clock, but it draws static
+current through the fight and has lost part of its noise margin.
 
-The table below gives the runs of ``make glitch`` on the sign-off netlist of
-2026-12-20. Every event passed at both corners, with gclk above 99.9 % of VDD
-while enabled and under 0.01 V otherwise.
+The table below gives the runs of ``make glitch`` on commit a27e904.
+Every event passed at both corners.
 
-+--------------+--------+--------+--------------------+------------------+----------+
-| Corner       | Events | Failed | Longest en settling| Least CLK low    | Run time |
-+==============+========+========+====================+==================+==========+
-| tt_025C_1v80 | 36     | 0      | 0.345 ns           | 0.459 ns         | 19 s     |
-+--------------+--------+--------+--------------------+------------------+----------+
-| ss_100C_1v60 | 36     | 0      | 0.563 ns           | 0.808 ns         | 26 s     |
-+--------------+--------+--------+--------------------+------------------+----------+
++--------------+--------+--------+-------------+-------------+---------------+---------+----------+
+| Corner       | Events | Failed | Longest en  | Least CLK   | Farthest en   | Rail    | Run time |
+|              |        |        | settling    | low width   | from its rail | limit   |          |
++==============+========+========+=============+=============+===============+=========+==========+
+| tt_025C_1v80 | 36     | 0      | 0.345 ns    | 0.459 ns    | under 1 mV    | 0.180 V | 28 s     |
++--------------+--------+--------+-------------+-------------+---------------+---------+----------+
+| ss_100C_1v60 | 36     | 0      | 0.563 ns    | 0.808 ns    | under 1 mV    | 0.160 V | 25 s     |
++--------------+--------+--------+-------------+-------------+---------------+---------+----------+
 
-The fault gate_latch_inverted rewrites the sign-off netlist so that the
-latch opens while CLK is high, and the test must fail on it.
+Three planted faults rewrite a copy of the sign-off netlist, and the test must
+fail on each of them. signoff's faults check plants each one and runs ``make
+glitch`` on it, and tests/glitch.test runs each on the schematic at one
+corner.
 
-7. Open Items
++------------------------+------------------------------------------------+--------------------------------------+
+| Fault                  | Change                                         | Caught by                            |
++========================+================================================+======================================+
+| gate_latch_inverted    | The latch opens while CLK is high              | cut pulses                           |
++------------------------+------------------------------------------------+--------------------------------------+
+| gate_latch_bypassed    | The clock NAND takes the enable ahead of the   | added and cut pulses                 |
+|                        | latch                                          |                                      |
++------------------------+------------------------------------------------+--------------------------------------+
+| high_keeper_always_on  | The gate of the high keeper is tied to VGND    | en held about 0.28 V above VGND with |
+|                        |                                                | the enable low                       |
++------------------------+------------------------------------------------+--------------------------------------+
+
+Note that the keeper fault is caught only by the rail criterion. While CLK is
+high, en sits about 0.13 V above VGND with that fault, inside the band, so a
+weaker fight than a minimum p-device could pass.
+
+7. Data Pin Energy
+==================
+
+Each data pin has one energy entry in the Liberty, measured with CLK low,
+where the master is open and follows the pin. A lasting edge made while CLK
+is high costs about the same, because the master catches up on the new level
+when CLK falls. ``make pin-energy`` runs bench/pin_energy.tcl, which drives a
+toggled and a still instance of the cell side by side and takes the
+difference of their supply energy, so that CLK, the side pins and leakage
+cancel. Each pin rises and falls once inside a low phase of CLK, and once
+across a falling edge (rising while CLK is high, falling in the next low
+phase). Each rise and fall must lie within 15 % of the Liberty's figure at
+10 ps. The table below gives the runs on commit a27e904, in fJ, as low
+phase / across / Liberty.
+
++------+------------------------+------------------------+------------------------+------------------------+
+| Pin  | Rise, tt_025C_1v80     | Fall, tt_025C_1v80     | Rise, ss_100C_1v60     | Fall, ss_100C_1v60     |
++======+========================+========================+========================+========================+
+| D    | 23.55 / 25.05 / 23.62  | 25.11 / 25.12 / 25.12  | 18.86 / 20.09 / 18.93  | 20.02 / 20.07 / 20.11  |
++------+------------------------+------------------------+------------------------+------------------------+
+| DE   | 19.41 / 20.72 / 19.39  | 29.04 / 29.09 / 29.11  | 15.49 / 16.81 / 15.59  | 23.15 / 23.14 / 23.22  |
++------+------------------------+------------------------+------------------------+------------------------+
+| SCD  | 21.04 / 23.25 / 21.21  | 27.45 / 27.63 / 27.61  | 16.88 / 18.80 / 17.18  | 21.84 / 21.92 / 21.93  |
++------+------------------------+------------------------+------------------------+------------------------+
+| SCE  | 40.59 / 40.40 / 39.88  | 61.63 / 61.57 / 61.61  | 32.58 / 32.77 / 32.02  | 49.35 / 49.43 / 49.36  |
++------+------------------------+------------------------+------------------------+------------------------+
+
+The test stands in for signoff's arcs check of the SCD entry at
+ss_100C_1v60, which stays open as a 'tool:' row: signoff's runs there pair a
+rise with CLK low and a fall with CLK high, which leaves out the master's
+catch-up (Design Review, Section 7, finding C1). The fault scd_energy_doubled
+doubles the SCD tables in a copy of the Liberty, and the test must fail on it.
+
+8. Open Items
 =============
 
 The area goal is not met (Section 4). The specification's bound of 12 fJ on
 e_low is judged by the energy bench of step 5, so its rows stay on the
-pending list until then.
+pending list until then. signoff's arcs item on the SCD energy at
+ss_100C_1v60 stays open as a 'tool:' row, with the test of Section 7
+standing in.
