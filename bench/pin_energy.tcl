@@ -200,7 +200,6 @@ proc pin_energy::measures {slots} {
 proc pin_energy::measure {netlist description corner folder} {
     variable step
     variable maximum_step
-    variable cases
 
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file isfile $models]} {
