@@ -103,31 +103,16 @@ proc glitch::read_text {path} {
 # the nets that the test probes.
 proc glitch::check_netlist {path ports} {
     variable cell
-    if {![file isfile $path]} {
-        error "the netlist $path does not exist"
-    }
+    ngspice::check_ports $path $cell $ports
     set text [regsub -all {\n\+} [read_text $path] " "]
-    set found ""
     set nets [dict create]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set head [string tolower [lindex $fields 0]]
-        if {$head eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
-            set found [lrange $fields 2 end]
-        } elseif {[string index $head 0] in {x m} && [llength $fields] >= 5} {
+        if {[string index [string tolower [lindex $fields 0]] 0] in {x m} && [llength $fields] >= 5} {
             foreach net [lrange $fields 1 4] {
                 dict set nets [string tolower $net] 1
             }
         }
-    }
-    if {$found eq ""} {
-        error "the netlist $path defines no subckt $cell"
-    }
-    if {[string tolower $found] ne [string tolower $ports]} {
-        error "the subckt $cell in $path has the ports $found where $ports was expected"
     }
     foreach net {en gclk} {
         if {![dict exists $nets $net]} {

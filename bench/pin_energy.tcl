@@ -101,26 +101,6 @@ proc pin_energy::schedule {description} {
 # Deck
 # ----------------------------------------------------------------------------
 
-# The netlist must define the cell with the schematic's port order.
-proc pin_energy::check_netlist {path cell ports} {
-    if {![file isfile $path]} {
-        error "the netlist $path does not exist"
-    }
-    set channel [open $path r]
-    set text [regsub -all {\n\+} [read $channel] " "]
-    close $channel
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $fields 0] .subckt] && [string equal -nocase [lindex $fields 1] $cell]} {
-            if {[string tolower [lrange $fields 2 end]] ne [string tolower $ports]} {
-                error "the subckt $cell in $path has the ports [lrange $fields 2 end] where $ports was expected"
-            }
-            return
-        }
-    }
-    error "the netlist $path defines no subckt $cell"
-}
-
 # Two instances with their own supplies: xtoggled, whose data pins are
 # driven by the toggled_ sources, and xstill.
 proc pin_energy::write_deck {path corner netlist models description schedule} {
@@ -205,7 +185,7 @@ proc pin_energy::measure {netlist description corner folder} {
     if {![file isfile $models]} {
         error "no combined models at $models"
     }
-    check_netlist $netlist [dict get $description cell] [dict get $description ports]
+    ngspice::check_ports $netlist [dict get $description cell] [dict get $description ports]
 
     file mkdir $folder
     set schedule [schedule $description]

@@ -66,6 +66,28 @@ proc ngspice::write_deck {path lines} {
     close $channel
 }
 
+# The netlist at path must define the cell with the ports given, in that
+# order, as the schematic has them.
+proc ngspice::check_ports {path cell ports} {
+    if {![file isfile $path]} {
+        error "the netlist $path does not exist"
+    }
+    set channel [open $path r]
+    set text [regsub -all {\n\+} [read $channel] " "]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] .subckt] && [string equal -nocase [lindex $fields 1] $cell]} {
+            set found [lrange $fields 2 end]
+            if {[string tolower $found] ne [string tolower $ports]} {
+                error "the subckt $cell in $path has the ports $found where $ports was expected"
+            }
+            return
+        }
+    }
+    error "the netlist $path defines no subckt $cell"
+}
+
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------

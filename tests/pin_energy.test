@@ -245,19 +245,19 @@ test liberty-other-cell {a cell that the Liberty lacks fails} -body {
 # ----------------------------------------------------------------------------
 
 test netlist-good {the inverter netlist is accepted} -body {
-    pin_energy::check_netlist [file join $cases inverter.spice] acf_sedff_gated_1 [dict get $description ports]
+    ngspice::check_ports [file join $cases inverter.spice] acf_sedff_gated_1 [dict get $description ports]
 } -result {}
 
 test netlist-missing {a missing netlist fails} -body {
-    pin_energy::check_netlist [file join $cases nosuch.spice] acf_sedff_gated_1 [dict get $description ports]
+    ngspice::check_ports [file join $cases nosuch.spice] acf_sedff_gated_1 [dict get $description ports]
 } -returnCodes error -match glob -result {*does not exist}
 
 test netlist-ports {a netlist with the ports in another order fails} -body {
-    pin_energy::check_netlist [file join $cases other_ports.spice] acf_sedff_gated_1 [dict get $description ports]
+    ngspice::check_ports [file join $cases other_ports.spice] acf_sedff_gated_1 [dict get $description ports]
 } -returnCodes error -match glob -result {*where CLK D DE SCD SCE VGND VNB VPB VPWR Q was expected}
 
 test netlist-other-cell {a netlist of another cell fails} -body {
-    pin_energy::check_netlist [file join $cases other_cell.spice] acf_sedff_gated_1 [dict get $description ports]
+    ngspice::check_ports [file join $cases other_cell.spice] acf_sedff_gated_1 [dict get $description ports]
 } -returnCodes error -match glob -result {*defines no subckt acf_sedff_gated_1}
 
 test command-usage {a call without five arguments fails} -body {
