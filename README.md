@@ -33,7 +33,7 @@ The table below gives what each part of the Liberty holds.
 | leakage | operating point of every input state and stored bit, every source counted, at ngspice's default gmin as signoff uses |
 | energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, and the extra energy of a clock edge that switches Q less the load's C V^2 |
 
-The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitch`, which runs bench/glitch.tcl on the cell's sign-off netlist at each corner. DE and SCE change while CLK is high, at six offsets after the rising edge and in every order, and the gated clock must neither lose nor gain a pulse. The latched enable must also settle, after CLK falls, within the least CLK low width that the cell's Liberty gives at that corner. The cell's datasheet, doc/acf_sedff_gated_1.rst, gives the results.
+The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitch`, which runs bench/glitch.tcl on the cell's sign-off netlist at each corner. DE and SCE change while CLK is high, at six offsets after the rising edge and in every order, and the gated clock must neither lose nor gain a pulse. The latched enable must also settle, after CLK falls, within the least CLK low width that the cell's Liberty gives at that corner, and it must lie within 10 % of VDD of its rail before every rising edge of CLK. The planted faults gate_latch_inverted, gate_latch_bypassed and high_keeper_always_on must each fail the test. The cell's datasheet, doc/acf_sedff_gated_1.rst, gives the results.
 
 `make pin-energy` runs bench/pin_energy.tcl on every cell at every corner. It drives a toggled and a still instance of the sign-off netlist side by side, so that CLK, the side pins and leakage cancel in the difference of their supply energy, and it requires every rise and fall of every data pin, inside a low phase of CLK and across a falling edge, to lie within 15 % of the Liberty's figure at 10 ps. It stands in for the one arcs item that is open as a 'tool:' row on signoff/pending.
 
