@@ -201,6 +201,43 @@ endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call pin_energy_rule,$(cell),$(corner)))))
 
 # ----------------------------------------------------------------------------
+# Energy bench
+# ----------------------------------------------------------------------------
+
+# signoff runs bench/energy.sp at every corner in its spec check. These
+# targets read what `make signoff` left: the bench's wall time at each corner
+# (its deck is written just before ngspice starts, and its log last written
+# as ngspice ends), and the cross-check of its figures against the Liberty.
+SIGNOFF_SPEC := build/signoff/acf/spec
+ENERGY_CHECK := acf_sedff_gated_1
+
+.PHONY: bench-time energy-check
+
+bench-time:
+	@for corner in $(CORNERS); do \
+	    run=$(SIGNOFF_SPEC)/energy/$$corner; \
+	    test -s $$run/run.sp -a -s $$run/run.log || { echo "bench-time: no energy run in $$run" >&2; exit 1; }; \
+	    echo "energy bench $$corner: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s on one core"; \
+	done
+
+energy-check:
+	tclsh bench/energy_check.tcl $(SIGNOFF_SPEC)/values.csv $(ENERGY_CHECK) $(LIBERTY)
+	tclsh tests/run.tcl -suite tests/after_signoff
+
+# The comparison with the kit's flip-flops, as tables for doc/study.rst and
+# a chart that doc/study.svg is copied from. The kit's timing, leakage and
+# area come from its own Liberty.
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%.lib
+
+.PHONY: compare
+
+compare:
+	@mkdir -p build/compare
+	tclsh bench/compare.tcl -caption "make compare on $$(git describe --always --dirty 2>/dev/null || echo 'no git commit')" \
+	    $(SIGNOFF_SPEC)/values.csv build/compare/study.svg \
+	    $(foreach corner,$(CORNERS),$(corner)=build/lib/acf__$(corner).lib,$(subst %,$(corner),$(KIT_LIB)))
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
@@ -245,9 +282,13 @@ refresh: $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK_RESULTS)/6_final.gds
 # One test compares a characterisation job run twice and another reads the
 # routed block, so those runs come first.
 test: lib verilog $(REPEAT) block
-	tclsh tests/run.tcl
+	@started=$$(date +%s); tclsh tests/run.tcl; status=$$?; \
+	echo "unit tests: $$(( $$(date +%s) - started )) s"; exit $$status
 	$(MAKE) glitch
 	$(MAKE) pin-energy
 	$(MAKE) counter24-rtl
 	$(MAKE) counter24-routed
 	$(MAKE) signoff
+	$(MAKE) bench-time
+	$(MAKE) energy-check
+	$(MAKE) compare

@@ -358,3 +358,42 @@ proc libread::table {node} {
     }
     return [dict create index_1 $index1 index_2 $index2 values $rows]
 }
+
+# Position of a value on a sorted index, as {low high fraction}. A value
+# outside the index's range is an error, because a table is never
+# extrapolated.
+proc libread::bracket {index value what} {
+    set first [lindex $index 0]
+    set last [lindex $index end]
+    if {$value < $first - 1e-12 || $value > $last + 1e-12} {
+        error "$what $value lies outside the table's range $first to $last"
+    }
+    if {[llength $index] == 1} {
+        return [list 0 0 0.0]
+    }
+    set i 0
+    while {$i < [llength $index] - 2 && $value > [lindex $index $i+1]} {
+        incr i
+    }
+    set low [lindex $index $i]
+    set high [lindex $index $i+1]
+    return [list $i [expr {$i + 1}] [expr {($value - $low) / ($high - $low)}]]
+}
+
+# Linear value of a table from libread::table at index_1 = first and, for
+# a two-dimensional table, index_2 = second
+proc libread::interpolate {table first {second ""}} {
+    set rows [dict get $table values]
+    lassign [bracket [dict get $table index_1] $first "index_1"] i1 i2 f
+    if {[llength [dict get $table index_2]] == 0} {
+        set row [lindex $rows 0]
+        return [expr {(1 - $f) * [lindex $row $i1] + $f * [lindex $row $i2]}]
+    }
+    if {$second eq ""} {
+        error "a two-dimensional table needs a value for index_2"
+    }
+    lassign [bracket [dict get $table index_2] $second "index_2"] j1 j2 g
+    set low  [expr {(1 - $g) * [lindex $rows $i1 $j1] + $g * [lindex $rows $i1 $j2]}]
+    set high [expr {(1 - $g) * [lindex $rows $i2 $j1] + $g * [lindex $rows $i2 $j2]}]
+    return [expr {(1 - $f) * $low + $f * $high}]
+}
