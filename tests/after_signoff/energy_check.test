@@ -175,4 +175,34 @@ test values-empty {the cell's figure left empty} -body {
     failures [planted_values empty e_high {apply {{value corner} {return ""}}}] [clean_libraries]
 } -returnCodes error -match glob -result {*holds no e_high_acf_sedff_gated_1 at tt_025C_1v80}
 
+# ----------------------------------------------------------------------------
+# The bench's own check of Q
+# ----------------------------------------------------------------------------
+
+# signoff's assembled deck at tt_025C_1v80, with the planted bug of
+# tests/faults/energy_data_equals_q.patch applied to a copy, runs once more
+# in ngspice. signoff's fault check cannot take this planting, because it
+# counts a run that stops with an error as a crash and not as a catch.
+set deck [file join $root build signoff acf spec energy tt_025C_1v80]
+
+test deck-clean {the run that signoff made printed the gated cell's e_low} -body {
+    regexp -line {^e_low_acf_sedff_gated_1 = [0-9.]+$} [read_text [file join $deck run.log]]
+} -result 1
+
+test deck-planted {with D held at Q in one e_low instance the deck stops and prints no figure} -body {
+    set folder [file join $scratch deck]
+    file mkdir $folder
+    file copy -force [file join $deck cells.spice] $folder
+    exec patch --quiet -o [file join $folder run.sp] [file join $deck run.sp] \
+        < [file join $root tests faults energy_data_equals_q.patch]
+    set status 0
+    if {[catch {exec sh -c "cd [list $folder] && exec ngspice -b run.sp >run.log 2>&1"} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    set log [read_text [file join $folder run.log]]
+    list $status [regexp {energy: Q of e_low_acf_sedff_gated_1 is} $log] \
+        [regexp -line {^e_low_acf_sedff_gated_1 = } $log]
+} -result {1 1 0}
+
 cleanupTests

@@ -57,7 +57,7 @@ The router was given two rules while acf_sedff_gated_1 was drawn: a pin's pad is
 
 The project needs `signoff`, which is installed on the machine (`signoff help` describes it). `make signoff` runs `signoff run signoff/acf.toml` on the views just built and then prints signoff/pending. `make test` also runs the tt_025C_1v80 job of acf_sedff_recirc_1 a second time beside the library, and a unit test requires the two cell groups to be equal. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on signoff/pending.
 
-The energy bench, bench/energy.sp, is a [[bench]] of signoff/acf.toml, so signoff runs it at both corners on the extracted netlists of the acf cells and of the kit's sdfxtp_1, edfxtp_1 and sedfxtp_1, and judges the specification's energy rows on what it prints. Every figure has its own instance with its own supply and CLK source, under the conditions of the study: 150 ps ramps, a 20 ns period, 5 fF on Q, and 8 cycles measured after 2. A figure is the energy from VPWR and VPB plus VDD times the charge that the CLK source gives from each rising edge to the next falling one, per cycle. The deck reads Q after every measured edge and stops with an error, printing nothing, if a cell did not toggle or hold as its figure requires. After `make signoff`, `make bench-time` prints each corner's run time, and `make energy-check` compares e_low and e_high of acf_sedff_gated_1 with the sum of its Liberty energies for one cycle (bench/energy_check.tcl), within 15 % for e_low and 2.5 % for e_high. It then runs tests/after_signoff/, which plants errors in copies of that run's own figures and Liberty and requires the cross-check to fail on each. `make compare` prints the comparison of doc/study.rst from the same run (bench/compare.tcl): the bench's energies beside clock-to-Q, setup, hold, leakage and area from each cell's Liberty, the kit's own for its cells, and draws the chart build/compare/study.svg.
+The energy bench, bench/energy.sp, is a [[bench]] of signoff/acf.toml, so signoff runs it at both corners on the extracted netlists of the acf cells and of the kit's sdfxtp_1, edfxtp_1 and sedfxtp_1, and judges the specification's energy rows on what it prints. Every figure has its own instance with its own supply and CLK source, under the conditions of the study: 150 ps ramps, a 20 ns period, 5 fF on Q, and 8 cycles measured after 2. A figure is the energy from VPWR and VPB plus VDD times the charge that the CLK source gives from each rising edge to the next falling one, per cycle. The deck reads Q after every measured edge and stops with an error, printing nothing, if a cell did not toggle or hold as its figure requires. After `make signoff`, `make bench-time` prints each corner's run time, and `make energy-check` compares e_low and e_high of acf_sedff_gated_1 with the sum of its Liberty energies for one cycle (bench/energy_check.tcl), within 15 % for e_low and 2.5 % for e_high. It then runs tests/after_signoff/, which plants errors in copies of that run's own figures and Liberty and requires the cross-check to fail on each, and runs signoff's assembled deck once more with tests/faults/energy_data_equals_q.patch applied, which must stop with no figure. `make compare` prints the comparison of doc/study.rst from the same run (bench/compare.tcl): the bench's energies beside clock-to-Q, setup, hold, leakage and area from each cell's Liberty, the kit's own for its cells, and draws the chart build/compare/study.svg.
 
 ## 7. Tools
 
