@@ -36,8 +36,8 @@ proc energy_check::holds {expression levels} {
     return $result
 }
 
-proc energy_check::either {tokens positionName levels expression} {
-    upvar 1 $positionName position
+proc energy_check::either {tokens position_name levels expression} {
+    upvar 1 $position_name position
     set result [both $tokens position $levels $expression]
     while {[lindex $tokens $position] eq "|"} {
         incr position
@@ -47,8 +47,8 @@ proc energy_check::either {tokens positionName levels expression} {
     return $result
 }
 
-proc energy_check::both {tokens positionName levels expression} {
-    upvar 1 $positionName position
+proc energy_check::both {tokens position_name levels expression} {
+    upvar 1 $position_name position
     set result [factor $tokens position $levels $expression]
     while {[lindex $tokens $position] eq "&"} {
         incr position
@@ -58,8 +58,8 @@ proc energy_check::both {tokens positionName levels expression} {
     return $result
 }
 
-proc energy_check::factor {tokens positionName levels expression} {
-    upvar 1 $positionName position
+proc energy_check::factor {tokens position_name levels expression} {
+    upvar 1 $position_name position
     set token [lindex $tokens $position]
     incr position
     if {$token eq "!"} {

@@ -170,9 +170,8 @@ stores DE more than 2.5 ns after the edge. The characteriser therefore reads
 the stored bit 6 ns after the edge under test. On an ignored clock the CLK
 entry is under 0.05 fJ at both corners, because
 no internal node moves and the charge of the CLK pin itself is not part of
-the entry. That charge (the CLK capacitance above times VDD squared, about
-9 fJ at tt) is most of e_low, the figure that the specification bounds and
-the energy bench of step 5 will judge.
+the entry. That charge is most of e_low, the figure that the specification bounds
+(Section 8).
 
 6. Glitch Test
 ==============
@@ -258,11 +257,35 @@ rise with CLK low and a fall with CLK high, which leaves out the master's
 catch-up (Design Review, Section 7, finding C1). The fault scd_energy_doubled
 doubles the SCD tables in a copy of the Liberty, and the test must fail on it.
 
-8. Open Items
+8. Energy per Clock
+===================
+
+The energy bench (bench/energy.sp), which signoff runs on the sign-off
+netlist, gives the figures below in fJ, beside the kit's
+sky130_fd_sc_hd__sedfxtp_1, from CI on commit ec3cda5 (tt stands for
+tt_025C_1v80 and ss for ss_100C_1v60). Its conditions and cross-check are
+given in Energy Study of the acf Scan Flip-Flops, Sections 2 and 5.
+
++------------+----------------+----------------+----------------+----------------+
+| Figure     | gated_1, tt    | sedfxtp_1, tt  | gated_1, ss    | sedfxtp_1, ss  |
++============+================+================+================+================+
+| e_high     | 155.81         | 120.97         | 123.91         | 96.26          |
++------------+----------------+----------------+----------------+----------------+
+| e_low      | 8.17           | 58.63          | 6.30           | 46.66          |
++------------+----------------+----------------+----------------+----------------+
+| e_low_data | 32.06          | 58.62          | 25.37          | 46.66          |
++------------+----------------+----------------+----------------+----------------+
+
+e_low meets the specification's bound of 12 fJ at both corners, and its goal
+of a fifth of the kit's e_low with a ratio of 0.139. The CLK capacitance of
+the Liberty (Section 5) is that of the enabled state, so a sum of Liberty
+energies puts an ignored clock 15 % above the bench (Design Review,
+Section 7, finding C3). e_high is 29 % above the kit's, so its goal of at
+most the kit's e_high is not met.
+
+9. Open Items
 =============
 
-The area goal is not met (Section 4). The specification's bound of 12 fJ on
-e_low is judged by the energy bench of step 5, so its rows stay on the
-pending list until then. signoff's arcs item on the SCD energy at
-ss_100C_1v60 stays open as a 'tool:' row, with the test of Section 7
-standing in.
+The area goal is not met (Section 4), nor is the goal on e_high
+(Section 8). signoff's arcs item on the SCD energy at ss_100C_1v60 stays
+open as a 'tool:' row, with the test of Section 7 standing in.

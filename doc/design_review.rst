@@ -426,7 +426,8 @@ which needs a change to the cell.
 signoff's arcs check failed on one energy entry of step 4, and the first fix
 for it was given, with the requirements and the architecture, to a reviewer
 who had no part in it. The reviewer broke that fix with finding C1 below,
-and raised C2 against the counter model of the study.
+and raised C2 against the counter model of the study. The cross-check of the
+energy bench in step 5 found C3.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +477,26 @@ and raised C2 against the counter model of the study.
        half the rise plus fall energy of DE from the Liberty.
      - Planned for step 7, with the counter model against the
        transistor-level counter.
+   * - C3
+     - The Liberty gives the CLK pin of acf_sedff_gated_1 one capacitance,
+       2.897 fF at tt_025C_1v80, the greater of its clock states. A copy
+       of the energy bench that also printed each CLK source's charge, run
+       once at that corner on the netlists of commit 2bc439e, gave
+       5.23 fC a rising edge with the enable high but only 4.56 fC
+       (2.53 fF) with the enable low. The
+       NAND's output falls under the CLK gates only in the first case,
+       which would explain the difference, though no run has separated it.
+       In make energy-check of CI on commit ec3cda5 the Liberty sum for
+       an ignored clock is therefore 9.42 fJ against the bench's 8.17 fJ,
+       so a power analysis from the Liberty would count the cell's main
+       figure 15 % high. At ss_100C_1v60 the two are 7.22 fJ and 6.30 fJ.
+     - low
+     - None in step 5. The cross-check holds e_low to 15 % of the Liberty
+       sum, and it passes at -13.2 % and -12.7 %. Step 5a, which rewrites
+       the characteriser, can give the pin the capacitance of the disabled
+       state and add the enabled state's extra charge to that state's CLK
+       entries, so that both states sum right. signoff's arcs check allows
+       either capacitance, within its factor of 1.35.
+     - make energy-check in every CI run (bench/energy_check.tcl). Its
+       planted errors in tests/after_signoff/energy_check.test include the
+       CLK pin charge left out.
