@@ -37,14 +37,8 @@ set names   [dict get $netlist names]
 # NAND devices on en
 # ----------------------------------------------------------------------------
 
-set pull_ups   [netlist::find $devices pfet en vpwr gclkb]
-set pull_downs [netlist::find $devices nfet en gclkb nna]
-if {[llength $pull_ups] != 1} {
-    stop "$path holds [llength $pull_ups] p-devices with gate en between VPWR and gclkb, where exactly one was expected"
-}
-if {[llength $pull_downs] != 1} {
-    stop "$path holds [llength $pull_downs] n-devices with gate en between gclkb and nna, where exactly one was expected"
-}
+lassign [netlist::only $devices pfet en vpwr gclkb $path] up_line up_fields
+lassign [netlist::only $devices nfet en gclkb nna $path] down_line down_fields
 foreach net {hold vgnd} {
     if {![dict exists $nets $net]} {
         stop "$path has no device on the net $net"
@@ -54,16 +48,13 @@ if {[dict exists $nets enu]} {
     stop "$path already has a net enu"
 }
 
-lassign [lindex $pull_ups 0] up_line up_fields
-lassign [lindex $pull_downs 0] down_line down_fields
-
 # ----------------------------------------------------------------------------
 # Inverter in the netlist's own form
 # ----------------------------------------------------------------------------
 
 set hold   [dict get $nets hold]
 set ground [dict get $nets vgnd]
-set supply [lindex $up_fields [expr {[string equal -nocase [lindex $up_fields 1] vpwr] ? 1 : 3}]]
+set supply [netlist::terminal $up_fields vpwr]
 set inverter [netlist::inverter $names $up_fields $down_fields ENU $hold enu $ground $supply $path]
 
 # ----------------------------------------------------------------------------

@@ -36,28 +36,19 @@ set names   [dict get $netlist names]
 # Latch devices
 # ----------------------------------------------------------------------------
 
-set pull_ups   [netlist::find $devices pfet clk vpwr plu]
-set pull_downs [netlist::find $devices nfet gclkb nld vgnd]
-if {[llength $pull_ups] != 1} {
-    stop "$path holds [llength $pull_ups] p-devices with gate CLK between VPWR and plu, where exactly one was expected"
-}
-if {[llength $pull_downs] != 1} {
-    stop "$path holds [llength $pull_downs] n-devices with gate gclkb between nld and VGND, where exactly one was expected"
-}
+lassign [netlist::only $devices pfet clk vpwr plu $path] up_line up_fields
+lassign [netlist::only $devices nfet gclkb nld vgnd $path] down_line down_fields
 if {[dict exists $nets clkb]} {
     stop "$path already has a net clkb"
 }
-
-lassign [lindex $pull_ups 0] up_line up_fields
-lassign [lindex $pull_downs 0] down_line down_fields
 
 # ----------------------------------------------------------------------------
 # Inverter in the netlist's own form
 # ----------------------------------------------------------------------------
 
 set clock  [lindex $up_fields 2]
-set supply [lindex $up_fields [expr {[string equal -nocase [lindex $up_fields 1] vpwr] ? 1 : 3}]]
-set ground [lindex $down_fields [expr {[string equal -nocase [lindex $down_fields 1] vgnd] ? 1 : 3}]]
+set supply [netlist::terminal $up_fields vpwr]
+set ground [netlist::terminal $down_fields vgnd]
 set inverter [netlist::inverter $names $up_fields $down_fields CLKB $clock clkb $ground $supply $path]
 
 # ----------------------------------------------------------------------------

@@ -35,15 +35,11 @@ set nets    [dict get $netlist nets]
 # High keeper
 # ----------------------------------------------------------------------------
 
-set keepers [netlist::find $devices pfet gclkb vpwr en]
-if {[llength $keepers] != 1} {
-    stop "$path holds [llength $keepers] p-devices with gate gclkb between VPWR and en, where exactly one was expected"
-}
+lassign [netlist::only $devices pfet gclkb vpwr en $path] keeper_line keeper_fields
 if {![dict exists $nets vgnd]} {
     stop "$path has no device on the net VGND"
 }
 
-lassign [lindex $keepers 0] keeper_line keeper_fields
 set ground [dict get $nets vgnd]
 
 # ----------------------------------------------------------------------------

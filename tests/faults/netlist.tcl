@@ -70,6 +70,26 @@ proc netlist::find {devices kind gate one other} {
     return $found
 }
 
+# The one device of a kind with the gate and channel terminals given, as
+# {line fields}. Any other count stops the planting.
+proc netlist::only {devices kind gate one other path} {
+    set found [find $devices $kind $gate $one $other]
+    if {[llength $found] != 1} {
+        set shown [lmap net [list $gate $one $other] {
+            expr {$net in {clk vpwr vgnd} ? [string toupper $net] : $net}
+        }]
+        lassign $shown gate one other
+        stop "$path holds [llength $found] [string index $kind 0]-devices with gate $gate between $one and $other, where exactly one was expected"
+    }
+    return [lindex $found 0]
+}
+
+# The channel terminal of a device that lies on a rail (vpwr or vgnd), in
+# the netlist's own spelling
+proc netlist::terminal {fields rail} {
+    return [lindex $fields [expr {[string equal -nocase [lindex $fields 1] $rail] ? 1 : 3}]]
+}
+
 # Returns the two device lines of a minimum inverter from input to output,
 # written in the form of the netlist: the instance letter of pfet, the model
 # library and size spelling of nfet, and the bodies of both. The devices are
