@@ -91,38 +91,6 @@ proc compare::bench_figures {values cell corner enable path} {
 # Liberty tables
 # ----------------------------------------------------------------------------
 
-# Value of a table at a point given as template variable -> value, in the
-# library's units. The axes are taken from the lu_table_template that the
-# table names, because a library may index a table either way round.
-proc compare::lookup {library group point} {
-    set name [lindex [libread::arguments $group] 0]
-    set template [libread::group $library lu_table_template $name]
-    set table [libread::table $group]
-
-    set variables [list [libread::attribute $template variable_1]]
-    set second [libread::attribute $template variable_2 ""]
-    if {$second ne ""} {
-        lappend variables $second
-    }
-    set dimensions [expr {[llength [dict get $table index_2]] > 0 ? 2 : 1}]
-    if {[llength $variables] != $dimensions} {
-        error "[libread::label $group] has $dimensions indices, where its template $name names [llength $variables] variables"
-    }
-
-    set coordinates {}
-    foreach variable $variables index [lrange {index_1 index_2} 0 $dimensions-1] {
-        if {![dict exists $point $variable]} {
-            error "[libread::label $group] is indexed by $variable, which compare does not read"
-        }
-        set value [dict get $point $variable]
-        if {[catch {libread::bracket [dict get $table $index] $value $variable} message]} {
-            error "[libread::label $group]: $message"
-        }
-        lappend coordinates $value
-    }
-    return [libread::interpolate $table {*}$coordinates]
-}
-
 # Timing groups of a pin from CLK of one timing_type. There must be one at
 # least.
 proc compare::arcs {pin type} {
@@ -163,7 +131,7 @@ proc compare::cell_figures {library cell units} {
     set delays {}
     foreach arc [arcs [libread::group $cell pin Q] rising_edge] {
         foreach table {cell_rise cell_fall} {
-            lappend delays [lookup $library [libread::group $arc $table] $delay_point]
+            lappend delays [libread::lookup $library [libread::group $arc $table] $delay_point]
         }
     }
     dict set figures clock_to_q [expr {[tcl::mathfunc::max {*}$delays] * $time}]
@@ -181,7 +149,7 @@ proc compare::cell_figures {library cell units} {
         foreach pin $pins {
             foreach arc [arcs $pin $type] {
                 foreach table {rise_constraint fall_constraint} {
-                    lappend constraints [lookup $library [libread::group $arc $table] $check_point]
+                    lappend constraints [libread::lookup $library [libread::group $arc $table] $check_point]
                 }
             }
         }

@@ -109,12 +109,9 @@ proc energy_check::power_group {pin levels related} {
 
 # Value of a rise_power or fall_power table at a slew and, for a
 # two-dimensional table, a load, in fJ
-proc energy_check::table_energy {group edge slew load} {
-    set table [libread::table [libread::group $group ${edge}_power]]
-    if {[catch {libread::interpolate $table $slew $load} value]} {
-        error "[libread::label $group] ${edge}_power: $value"
-    }
-    return [expr {$value * 1000.0}]
+proc energy_check::table_energy {library group edge slew load} {
+    set point [dict create input_transition_time $slew total_output_net_capacitance $load]
+    return [expr {[libread::lookup $library [libread::group $group ${edge}_power] $point] * 1000.0}]
 }
 
 proc energy_check::number {node name} {
@@ -164,16 +161,16 @@ proc energy_check::liberty_sum {path cell} {
     foreach figure {e_low e_high} {
         set levels [dict get $states $figure]
         set group [power_group $clock $levels ""]
-        dict set terms $figure clock [expr {[table_energy $group rise $slew 0] + [table_energy $group fall $slew 0]}]
+        dict set terms $figure clock [expr {[table_energy $library $group rise $slew 0] + [table_energy $library $group fall $slew 0]}]
         dict set terms $figure pin $pin_energy
     }
 
     set levels [dict get $states e_high]
     set group [power_group [libread::group $node pin Q] $levels CLK]
-    dict set terms e_high output [expr {([table_energy $group rise $slew $load] + [table_energy $group fall $slew $load]) / 2.0}]
+    dict set terms e_high output [expr {([table_energy $library $group rise $slew $load] + [table_energy $library $group fall $slew $load]) / 2.0}]
     dict set terms e_high load $load_energy
     set group [power_group [libread::group $node pin D] $levels ""]
-    dict set terms e_high data [expr {([table_energy $group rise $slew 0] + [table_energy $group fall $slew 0]) / 2.0}]
+    dict set terms e_high data [expr {([table_energy $library $group rise $slew 0] + [table_energy $library $group fall $slew 0]) / 2.0}]
 
     return [dict create corner $corner vdd $vdd slew $slew terms $terms]
 }

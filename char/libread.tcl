@@ -397,3 +397,37 @@ proc libread::interpolate {table first {second ""}} {
     set high [expr {(1 - $g) * [lindex $rows $i2 $j1] + $g * [lindex $rows $i2 $j2]}]
     return [expr {(1 - $f) * $low + $f * $high}]
 }
+
+# Value of a table at a point given as template variable -> value, in the
+# library's units. The axes are taken from the template that the table
+# names (power_lut_template for rise_power and fall_power, lu_table_template
+# otherwise), because a library may index a table either way round.
+proc libread::lookup {library group point} {
+    set name [lindex [arguments $group] 0]
+    set kind [expr {[lindex $group 1] in {rise_power fall_power} ? "power_lut_template" : "lu_table_template"}]
+    set template [group $library $kind $name]
+    set table [table $group]
+
+    set variables [list [attribute $template variable_1]]
+    set second [attribute $template variable_2 ""]
+    if {$second ne ""} {
+        lappend variables $second
+    }
+    set dimensions [expr {[llength [dict get $table index_2]] > 0 ? 2 : 1}]
+    if {[llength $variables] != $dimensions} {
+        error "[label $group] has $dimensions indices, where its template $name names [llength $variables] variables"
+    }
+
+    set coordinates {}
+    foreach variable $variables index [lrange {index_1 index_2} 0 $dimensions-1] {
+        if {![dict exists $point $variable]} {
+            error "[label $group] is indexed by $variable, which the lookup is not given"
+        }
+        set value [dict get $point $variable]
+        if {[catch {bracket [dict get $table $index] $value $variable} message]} {
+            error "[label $group]: $message"
+        }
+        lappend coordinates $value
+    }
+    return [interpolate $table {*}$coordinates]
+}

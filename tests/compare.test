@@ -219,59 +219,59 @@ test worst-setup-rise-hold-fall {the rise and the fall are each taken where they
 test lookup-on-first {a point on the first index values gives the first value} -body {
     lassign [probe_table {input_net_transition total_output_net_capacitance} "0.15, 0.3" "0.005, 0.01" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -result 0.11
 
 test lookup-on-last {a point on the last index values gives the last value} -body {
     lassign [probe_table {input_net_transition total_output_net_capacitance} "0.1, 0.15" "0.001, 0.005" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -result 0.22
 
 test lookup-past-first-slew {a slew index that starts just past 0.15 ns fails} -body {
     lassign [probe_table {input_net_transition total_output_net_capacitance} "0.1501, 0.3" "0.001, 0.01" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -returnCodes error -result {cell_rise ("probe") at line 9: input_net_transition 0.15 lies outside the table's range 0.1501 to 0.3}
 
 test lookup-past-last-slew {a slew index that ends just short of 0.15 ns fails} -body {
     lassign [probe_table {input_net_transition total_output_net_capacitance} "0.1, 0.1499" "0.001, 0.01" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -returnCodes error -match glob -result {*input_net_transition 0.15 lies outside the table's range 0.1 to 0.1499}
 
 test lookup-past-first-load {a load index that starts just past 0.005 pF fails} -body {
     lassign [probe_table {input_net_transition total_output_net_capacitance} "0.1, 0.3" "0.0051, 0.01" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -returnCodes error -match glob -result {*total_output_net_capacitance 0.005 lies outside the table's range 0.0051 to 0.01}
 
 test lookup-past-last-load {a load index that ends just short of 0.005 pF fails} -body {
     lassign [probe_table {input_net_transition total_output_net_capacitance} "0.1, 0.3" "0.001, 0.0049" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -returnCodes error -match glob -result {*total_output_net_capacitance 0.005 lies outside the table's range 0.001 to 0.0049}
 
 test lookup-past-constrained {a constrained slew index that starts just past 0.15 ns fails} -body {
     lassign [probe_table {related_pin_transition constrained_pin_transition} "0.1, 0.3" "0.1501, 0.3" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group {related_pin_transition 0.15 constrained_pin_transition 0.15}
+    libread::lookup $library $group {related_pin_transition 0.15 constrained_pin_transition 0.15}
 } -returnCodes error -match glob -result {*constrained_pin_transition 0.15 lies outside the table's range 0.1501 to 0.3}
 
 test lookup-one-variable {a table of one variable is read along it} -body {
     lassign [probe_table {input_net_transition} "0.1, 0.3" "" {"0.11, 0.31"}] library group
-    format %.3f [compare::lookup $library $group $delay_point]
+    format %.3f [libread::lookup $library $group $delay_point]
 } -result 0.160
 
-test lookup-unread-variable {a template variable that compare does not read fails} -body {
+test lookup-unread-variable {a template variable that the lookup is not given fails} -body {
     lassign [probe_table {input_transition_time total_output_net_capacitance} "0.1, 0.3" "0.001, 0.01" \
         {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
-} -returnCodes error -match glob -result {*is indexed by input_transition_time, which compare does not read}
+    libread::lookup $library $group $delay_point
+} -returnCodes error -match glob -result {*is indexed by input_transition_time, which the lookup is not given}
 
 test lookup-dimensions {a table of two indices under a template of one variable fails} -body {
     lassign [probe_table {input_net_transition} "0.1, 0.3" "0.001, 0.01" {"0.11, 0.12" "0.21, 0.22"}] library group
-    compare::lookup $library $group $delay_point
+    libread::lookup $library $group $delay_point
 } -returnCodes error -match glob -result {*has 2 indices, where its template probe names 1 variables}
 
 test lookup-no-template {a table whose template is missing fails} -body {

@@ -356,15 +356,46 @@ test liberty-parenthesis {a when with an unclosed parenthesis fails} -body {
     energy_check::liberty_sum $path acf_case_1
 } -returnCodes error -result {the when '(DE&!SCE' misses a closing parenthesis}
 
+# The Q tables written under a template that names the load first, with
+# index_1, index_2 and the values transposed to match
+proc load_first {text} {
+    set pattern {(_power \("power_outputs_1"\) \{\s*)index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);}
+    set result ""
+    while {[regexp -indices $pattern $text whole]} {
+        regexp $pattern $text -> head first second rows
+        set table [lmap row [regexp -all -inline {"[^"]*"} $rows] {split [string trim $row \"] ,}]
+        set columns {}
+        for {set column 0} {$column < [llength [lindex $table 0]]} {incr column} {
+            lappend columns "\"[join [lmap row $table {string trim [lindex $row $column]}] {, }]\""
+        }
+        append result [string range $text 0 [lindex $whole 0]-1]
+        append result "${head}index_1 (\"$second\");\n index_2 (\"$first\");\n values ([join $columns {, }]);"
+        set text [string range $text [lindex $whole 1]+1 end]
+    }
+    append result $text
+    return [string map {
+        "variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";"
+        "variable_1 : \"total_output_net_capacitance\";\n        variable_2 : \"input_transition_time\";"
+    } $result]
+}
+
+test liberty-template-load-first {Q tables indexed load first give the same Q arc energy} -body {
+    set text [load_first [read_text $liberty]]
+    set path [write_text load_first.lib $text]
+    list [string match {*variable_1 : "total_output_net_capacitance"*} $text] \
+        [regexp -all {index_1 \("0.001000} $text] \
+        [format %.3f [dict get [energy_check::liberty_sum $path acf_case_1] terms e_high output]]
+} -result {1 2 23.825}
+
 test liberty-slew-below {tables that start above 0.09 ns fail} -body {
     set path [altered slew.lib {{index_1 ("0.010000, 0.070000,} {index_1 ("0.100000, 0.120000,}}]
     energy_check::liberty_sum $path acf_case_1
-} -returnCodes error -match glob -result {internal_power () at line * rise_power: index_1 0.09 lies outside the table's range 0.100000 to 0.500000}
+} -returnCodes error -match glob -result {rise_power ("power_inputs_1") at line *: input_transition_time 0.09 lies outside the table's range 0.100000 to 0.500000}
 
 test liberty-load-above {a Q table that ends below 5 fF fails} -body {
     set path [altered load.lib {{"0.001000, 0.003000, 0.013000, 0.050000"} {"0.001000, 0.002000, 0.003000, 0.004000"}}]
     energy_check::liberty_sum $path acf_case_1
-} -returnCodes error -match glob -result {internal_power () at line * rise_power: index_2 0.005 lies outside the table's range 0.001000 to 0.004000}
+} -returnCodes error -match glob -result {rise_power ("power_outputs_1") at line *: total_output_net_capacitance 0.005 lies outside the table's range 0.001000 to 0.004000}
 
 test liberty-derated {a Liberty that derates its slews fails} -body {
     set path [altered derated.lib {"slew_derate_from_library : 1.000000" "slew_derate_from_library : 0.500000"}]
