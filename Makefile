@@ -90,14 +90,42 @@ endef
 
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call job_rule,$(cell),$(corner),build/char))))
 
-# The same job run a second time, in parallel with the library, for the
-# repeatability test
-REPEAT := build/repeat/tt_025C_1v80/acf_sedff_recirc_1/cell.lib
-
-$(eval $(call job_rule,acf_sedff_recirc_1,tt_025C_1v80,build/repeat))
-
 build/lib/acf__%.lib: $$(foreach cell,$$(CELLS),build/char/%/$$(cell)/cell.lib) char/library.tcl char/liberty.tcl
 	tclsh char/library.tcl $* $@ $(foreach cell,$(CELLS),build/char/$*/$(cell)/cell.lib)
+
+# The characteriser of OLD_CHAR (a commit) and this one, run side by side on
+# the same jobs at the same time. Each job prints its transients and CPU
+# time, and libdiff the largest change of every Liberty value between the
+# two. This is a measurement for the design review, not part of make test.
+OLD_CHAR  ?= bc309bf
+SIDE      := build/sidebyside
+SIDE_JOBS := acf_sedff_gated_1:ss_100C_1v60 acf_sedff_recirc_1:tt_025C_1v80
+
+.PHONY: char-sidebyside
+
+char-sidebyside: $(EXTRACTED) $(LEF)
+	rm -rf $(SIDE)
+	mkdir -p $(SIDE)/$(OLD_CHAR)
+	git archive $(OLD_CHAR) char | tar -x -C $(SIDE)/$(OLD_CHAR)
+	@echo "characteriser of $(OLD_CHAR) and of $$(git describe --always --dirty), side by side on $$(nproc) cores"
+	@for job in $(SIDE_JOBS); do \
+	    cell=$${job%%:*}; corner=$${job##*:}; \
+	    for side in old new; do \
+	        char=$$([ $$side = old ] && echo $(SIDE)/$(OLD_CHAR)/char || echo char); \
+	        tclsh char/jobtime.tcl $$char $$cell $$corner build/extracted/$$cell.spice build/lef/$$cell.lef \
+	            $(SIDE)/$$side/$$corner/$$cell >$(SIDE)/$$side.$$cell.$$corner.log 2>&1 & \
+	    done; \
+	done; \
+	status=0; for pid in $$(jobs -p); do wait $$pid || status=1; done; \
+	for job in $(SIDE_JOBS); do \
+	    cell=$${job%%:*}; corner=$${job##*:}; \
+	    for side in old new; do \
+	        echo "$$side: $$(tail -n 1 $(SIDE)/$$side.$$cell.$$corner.log)"; \
+	        tclsh char/library.tcl $$corner $(SIDE)/$$side.$$cell.$$corner.lib $(SIDE)/$$side/$$corner/$$cell/cell.lib || status=1; \
+	    done; \
+	    tclsh char/libdiff.tcl $(SIDE)/old.$$cell.$$corner.lib $(SIDE)/new.$$cell.$$corner.lib; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Verilog
@@ -209,7 +237,6 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call pin_energy_rul
 # (its deck is written just before ngspice starts, and its log last written
 # as ngspice ends), and the cross-check of its figures against the Liberty.
 SIGNOFF_SPEC := build/signoff/acf/spec
-ENERGY_CHECK := acf_sedff_gated_1
 
 .PHONY: bench-time energy-check
 
@@ -221,7 +248,10 @@ bench-time:
 	done
 
 energy-check:
-	tclsh bench/energy_check.tcl $(SIGNOFF_SPEC)/values.csv $(ENERGY_CHECK) $(LIBERTY)
+	@status=0; for cell in $(CELLS); do \
+	    echo "tclsh bench/energy_check.tcl $(SIGNOFF_SPEC)/values.csv $$cell $(LIBERTY)"; \
+	    tclsh bench/energy_check.tcl $(SIGNOFF_SPEC)/values.csv $$cell $(LIBERTY) || status=1; \
+	done; exit $$status
 	tclsh tests/run.tcl -suite tests/after_signoff
 
 # The comparison with the kit's flip-flops, as tables for doc/study.rst and
@@ -279,9 +309,9 @@ refresh: $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK_RESULTS)/6_final.gds
 # Tests
 # ----------------------------------------------------------------------------
 
-# One test compares a characterisation job run twice and another reads the
-# routed block, so those runs come first.
-test: lib verilog $(REPEAT) block
+# One test runs a sample of a characterisation job twice on the extracted
+# netlist and another reads the routed block, so those come first.
+test: lib verilog block
 	@started=$$(date +%s); tclsh tests/run.tcl; status=$$?; \
 	echo "unit tests: $$(( $$(date +%s) - started )) s"; exit $$status
 	$(MAKE) glitch

@@ -11,13 +11,15 @@ namespace eval energy_check {
     variable ramp 0.15
     variable load 0.005
 
-    # e_low may differ by 15 %. e_high is held closer, because the planted
-    # error of a load counted on both edges moves it by only 5.2 % (8.1 fJ
-    # at tt_025C_1v80 and 6.4 fJ at ss_100C_1v60 on about 125 to 160 fJ).
-    variable tolerance [dict create e_low 0.15 e_high 0.025]
+    # e_low and e_low_data may differ by 15 %. e_high is held closer,
+    # because the planted error of a load counted on both edges moves it by
+    # only 5.2 % (8.1 fJ at tt_025C_1v80 and 6.4 fJ at ss_100C_1v60 on about
+    # 125 to 160 fJ).
+    variable tolerance [dict create e_low 0.15 e_high 0.025 e_low_data 0.15]
 
     # SCE low, and DE low or high
-    variable states [dict create e_low {SCE 0 DE 0} e_high {SCE 0 DE 1}]
+    variable states [dict create e_low {SCE 0 DE 0} e_high {SCE 0 DE 1} e_low_data {SCE 0 DE 0}]
+    variable figures {e_low e_high e_low_data}
 }
 
 # ----------------------------------------------------------------------------
@@ -126,9 +128,10 @@ proc energy_check::number {node name} {
 # Liberty sum
 # ----------------------------------------------------------------------------
 
-# The terms of one cycle of e_low and e_high from a cell's Liberty, in fJ:
-#   e_low  = E_CLK(disabled) + C_CLK VDD^2
-#   e_high = E_CLK(enabled) + E_Q + C_L VDD^2 / 2 + C_CLK VDD^2 + E_D
+# The terms of one cycle of each figure from a cell's Liberty, in fJ:
+#   e_low      = E_CLK(disabled) + C_CLK VDD^2
+#   e_high     = E_CLK(enabled) + E_Q + C_L VDD^2 / 2 + C_CLK VDD^2 + E_D
+#   e_low_data = e_low + E_D(disabled)
 # E_CLK is the CLK rise plus fall of the state, E_Q and E_D the mean of rise
 # and fall, since Q and D switch on every cycle and rise on half of them.
 proc energy_check::liberty_sum {path cell} {
@@ -169,8 +172,13 @@ proc energy_check::liberty_sum {path cell} {
     set group [power_group [libread::group $node pin Q] $levels CLK]
     dict set terms e_high output [expr {([table_energy $library $group rise $slew $load] + [table_energy $library $group fall $slew $load]) / 2.0}]
     dict set terms e_high load $load_energy
-    set group [power_group [libread::group $node pin D] $levels ""]
+    set data [libread::group $node pin D]
+    set group [power_group $data $levels ""]
     dict set terms e_high data [expr {([table_energy $library $group rise $slew 0] + [table_energy $library $group fall $slew 0]) / 2.0}]
+
+    dict set terms e_low_data [dict get $terms e_low]
+    set group [power_group $data [dict get $states e_low_data] ""]
+    dict set terms e_low_data data [expr {([table_energy $library $group rise $slew 0] + [table_energy $library $group fall $slew 0]) / 2.0}]
 
     return [dict create corner $corner vdd $vdd slew $slew terms $terms]
 }
@@ -182,8 +190,9 @@ proc energy_check::liberty_sum {path cell} {
 # Returns one line for each figure, each starting PASS or FAIL
 proc energy_check::judge {bench sum} {
     variable tolerance
+    variable figures
     set lines {}
-    foreach figure {e_low e_high} {
+    foreach figure $figures {
         set terms [dict get $sum terms $figure]
         set expected [tcl::mathop::+ {*}[dict values $terms]]
         set measured [dict get $bench $figure]
@@ -196,7 +205,7 @@ proc energy_check::judge {bench sum} {
             set verdict [expr {abs($error) <= $limit ? "PASS" : "FAIL"}]
         }
         set parts [lmap {name value} $terms {format "%s %.2f" $name $value}]
-        lappend lines [format "%s %-6s %s: bench %.2f fJ, Liberty %.2f fJ (%s), %+.1f %% against %.1f %%" \
+        lappend lines [format "%s %-10s %s: bench %.2f fJ, Liberty %.2f fJ (%s), %+.1f %% against %.1f %%" \
             $verdict $figure [dict get $sum corner] $measured $expected [join $parts {, }] \
             [expr {100 * $error}] [expr {100 * $limit}]]
     }
@@ -204,6 +213,7 @@ proc energy_check::judge {bench sum} {
 }
 
 proc energy_check::main {values_path cell libraries} {
+    variable figures
     if {[llength $libraries] == 0} {
         error "no Liberty was given"
     }
@@ -213,7 +223,7 @@ proc energy_check::main {values_path cell libraries} {
         set sum [liberty_sum $path $cell]
         set corner [dict get $sum corner]
         set bench [dict create]
-        foreach figure {e_low e_high} {
+        foreach figure $figures {
             dict set bench $figure [values::figure $values ${figure}_$cell $corner $values_path]
         }
         foreach line [judge $bench $sum] {
@@ -223,7 +233,7 @@ proc energy_check::main {values_path cell libraries} {
             }
         }
     }
-    puts "energy_check $cell: [expr {2 * [llength $libraries]}] figures, $failures failed"
+    puts "energy_check $cell: [expr {[llength $figures] * [llength $libraries]}] figures, $failures failed"
     return $failures
 }
 

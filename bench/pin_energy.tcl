@@ -237,17 +237,23 @@ proc pin_energy::figures {results slots} {
 # Liberty
 # ----------------------------------------------------------------------------
 
-# Rise and fall energy of a data pin at the first slew of its tables, in fJ.
+# Rise and fall energy of a data pin's entry with the given when, at the
+# first slew of its tables, in fJ.
 # The pin must have exactly one internal_power group.
-proc pin_energy::liberty_energy {path cell pin} {
+proc pin_energy::liberty_energy {path cell pin when} {
     variable slew
     if {![file isfile $path]} {
         error "the Liberty $path does not exist"
     }
     set node [libread::group [libread::cell [libread::read_file $path] $cell] pin $pin]
-    set groups [libread::groups $node internal_power]
+    set groups {}
+    foreach group [libread::groups $node internal_power] {
+        if {[libread::attribute $group when ""] eq $when} {
+            lappend groups $group
+        }
+    }
     if {[llength $groups] != 1} {
-        error "the pin $pin of $cell in $path has [llength $groups] internal_power groups where one was expected"
+        error "the pin $pin of $cell in $path has [llength $groups] internal_power groups when \"$when\" where one was expected"
     }
     set energies [dict create]
     foreach edge {rise fall} {
@@ -308,8 +314,8 @@ proc pin_energy::main {netlist cell corner_name liberty folder} {
         error "PDK_ROOT is not set"
     }
     set expected [dict create]
-    foreach pin [dict keys [dict get $description pin_states]] {
-        dict set expected $pin [liberty_energy $liberty $cell $pin]
+    dict for {pin entry} [dict get $description pin_states] {
+        dict set expected $pin [liberty_energy $liberty $cell $pin [lindex $entry 0]]
     }
     set figures [measure $netlist $description $corner $folder]
 

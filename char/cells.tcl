@@ -10,7 +10,9 @@ namespace eval cells {}
 
 # Each family gives the pins in port order, the Liberty next state, the
 # states in which the clock and every data pin are measured, and the nodes
-# that hold the stored bit (for the leakage operating points).
+# that hold the stored bit (for the leakage operating points). A cell with
+# an enable also has D measured while the enable is off, because a gated
+# cell's master follows D while its clock is gated.
 #
 # A state value is 0, 1, Q or !Q, where Q is the stored bit before the edge.
 
@@ -52,6 +54,9 @@ proc cells::describe {cell} {
                     SCD {SCE         {DE 0 SCE 1 D 0}}
                     SCE {!DE&SCD&!Q  {DE 0 D 0 SCD 1}}
                 } \
+                idle_states {
+                    D   {!SCE&!DE    {DE 0 SCE 0 SCD 0}}
+                } \
                 test_cell {
                     next_state "(D&DE) | (IQ&!DE)"
                     scan_in    SCD
@@ -72,6 +77,9 @@ proc cells::describe {cell} {
                     D   {DE    {DE 1}}
                     DE  {D&!Q  {D 1}}
                 } \
+                idle_states {
+                    D   {!DE   {DE 0}}
+                } \
                 test_cell {}]
         }
         dff {
@@ -86,6 +94,7 @@ proc cells::describe {cell} {
                 pin_states {
                     D   {"" {}}
                 } \
+                idle_states {} \
                 test_cell {}]
         }
     }

@@ -10,6 +10,10 @@ source [file join $here ngspice.tcl]
 source [file join $here liberty.tcl]
 
 namespace eval char {
+    # First bracket of a search seeded from three neighbours inside the
+    # grid, which were seen to predict within 3 ps four times in five
+    variable interior_width 0.008
+
     variable slews            {0.01 0.023 0.053 0.122 0.282 0.651 1.5}
     variable constraint_slews {0.01 0.5 1.5}
     variable side_slew        0.05
@@ -172,65 +176,85 @@ proc char::window_energy {results name from to} {
 # Clock-to-Q, its energy and the enabled clock
 # ----------------------------------------------------------------------------
 
-# Clock edges rise every 10 ns from 2 ns. D rises before the third edge and
-# falls before the fifth, so Q holds at 0, rises, holds at 1 and falls.
+# Clock edges rise every 10 ns from 2 ns, and the first stores a 0. In the
+# full run D rises before the third edge and falls before the fifth, so Q
+# holds at 0, rises, holds at 1 and falls; the held edges are the references
+# that the Q arc energy is taken over. Q stays put on a held edge, so its
+# load hardly matters there, and the other loads of a slew take the
+# references of the first and run only the rising and falling edges.
 # The energy of an edge is taken from 1.5 ns before it to 1.5 ns after CLK
 # falls, and D and the side pins change 1.75 ns before the next edge's window
 # opens: a gated cell's master follows D while CLK is low, and at
 # ss_100C_1v60 it was still switching 0.5 ns after the change.
-proc char::arc_run {slew load} {
+proc char::arc_run {slew load {references {}}} {
     variable job
     variable side_slew
     set description [dict get $job description]
     set vdd [dict get $job vdd]
 
+    if {[llength $references] == 0} {
+        set edges {2 12 22 32 42}
+        set levels {0 1 1 0}
+        lassign {22 42 12 32} rise_edge fall_edge held_low held_high
+    } else {
+        set edges {2 12 22}
+        set levels {1 0}
+        lassign {12 22} rise_edge fall_edge
+    }
+
     set clock_events {}
-    foreach edge {2 12 22 32 42} {
+    foreach edge $edges {
         lappend clock_events [list $edge 1 $slew] [list [expr {$edge + 5}] 0 $slew]
     }
     set pins [dict create CLK [list 0 $clock_events]]
     dict for {pin level} [dict get $description data_path] {
         dict set pins $pin [list $level {}]
     }
-    dict set pins D [list 0 [list [list 18.75 1 $side_slew] [list 38.75 0 $side_slew]]]
+    dict set pins D [list 0 [list [list [expr {$rise_edge - 3.25}] 1 $side_slew] [list [expr {$fall_edge - 3.25}] 0 $side_slew]]]
 
     set measures [list \
-        rise_delay [delay_measure 21 rise] rise_slew [slew_measure 21 rise] \
-        fall_delay [delay_measure 41 fall] fall_slew [slew_measure 41 fall] \
-        q1 [level_measure 19] q2 [level_measure 29] q3 [level_measure 39] q4 [level_measure 49]]
-    foreach edge {12 22 32 42} {
+        rise_delay [delay_measure [expr {$rise_edge - 1}] rise] rise_slew [slew_measure [expr {$rise_edge - 1}] rise] \
+        fall_delay [delay_measure [expr {$fall_edge - 1}] fall] fall_slew [slew_measure [expr {$fall_edge - 1}] fall]]
+    set names {}
+    foreach edge [lrange $edges 1 end] {
+        lappend measures q$edge [level_measure [expr {$edge + 7}]]
+        lappend names q$edge
+    }
+    foreach edge [lrange $edges 1 end] {
         lappend measures e${edge}r [energy_measure [expr {$edge - 1.5}] [expr {$edge + 3}]]
         lappend measures e${edge}f [energy_measure [expr {$edge + 3}] [expr {$edge + 6.5}]]
     }
-    set results [run $pins $load 49.5 $measures]
+    set results [run $pins $load [expr {[lindex $edges end] + 7.5}] $measures]
     set context "clock-to-Q run at slew $slew ns and load $load pF"
     require $results [dict keys [dict create {*}$measures]] $context
 
-    set levels {}
-    foreach name {q1 q2 q3 q4} {
-        lappend levels [bit [dict get $results $name] $context]
+    set seen {}
+    foreach name $names {
+        lappend seen [bit [dict get $results $name] $context]
     }
-    if {$levels ne {0 1 1 0}} {
-        fail "$context: Q went through $levels where 0 1 1 0 was expected"
+    if {$seen ne $levels} {
+        fail "$context: Q went through $seen where $levels was expected"
     }
 
     set energy [dict create]
-    foreach edge {12 22 32 42} {
-        dict set energy ${edge}r [window_energy $results e${edge}r [expr {$edge - 1.5}] [expr {$edge + 3}]]
-        dict set energy ${edge}f [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 6.5}]]
+    foreach edge [lrange $edges 1 end] {
+        dict set energy $edge [expr {[window_energy $results e${edge}r [expr {$edge - 1.5}] [expr {$edge + 3}]]
+                                   + [window_energy $results e${edge}f [expr {$edge + 3}] [expr {$edge + 6.5}]]}]
     }
-    set held_low  [expr {[dict get $energy 12r] + [dict get $energy 12f]}]
-    set held_high [expr {[dict get $energy 32r] + [dict get $energy 32f]}]
+    if {[llength $references] == 0} {
+        set references [list [dict get $energy $held_low] [dict get $energy $held_high]]
+    }
+    lassign $references low high
     set load_energy [expr {$load * 1e-12 * $vdd * $vdd * 1e15}]
-    set rise_energy [expr {[dict get $energy 22r] + [dict get $energy 22f] - $held_low - $load_energy}]
-    set fall_energy [expr {[dict get $energy 42r] + [dict get $energy 42f] - $held_high}]
 
     return [dict create \
         rise_delay [expr {[dict get $results rise_delay] * 1e9}] \
         fall_delay [expr {[dict get $results fall_delay] * 1e9}] \
         rise_slew  [expr {[dict get $results rise_slew] * 1e9}] \
         fall_slew  [expr {[dict get $results fall_slew] * 1e9}] \
-        rise_energy $rise_energy fall_energy $fall_energy]
+        rise_energy [expr {[dict get $energy $rise_edge] - $low - $load_energy}] \
+        fall_energy [expr {[dict get $energy $fall_edge] - $high}] \
+        references $references]
 }
 
 # ----------------------------------------------------------------------------
@@ -314,10 +338,18 @@ proc char::pin_run {slew} {
         }
     }
 
+    set entries {}
+    dict for {pin entry} [dict get $description pin_states] {
+        lappend entries pins $pin $entry
+    }
+    dict for {pin entry} [dict get $description idle_states] {
+        lappend entries idle $pin $entry
+    }
+
     set measures [list]
     set slot 10
     set slots {}
-    dict for {pin entry} [dict get $description pin_states] {
+    foreach {group pin entry} $entries {
         lassign $entry when state
         set levels [dict merge [cells::resolve $state 0] [dict create $pin 0]]
         dict for {name level} $levels {
@@ -330,13 +362,14 @@ proc char::pin_run {slew} {
         dict lappend events $pin [list [expr {$slot + 5}] 1 $slew] [list [expr {$slot + 12}] 0 $slew]
         dict set current $pin 0
 
-        set name [string tolower $pin]
+        set name ${group}_[string tolower $pin]
+        set source v[string tolower $pin]
         lappend measures ${name}_er [energy_measure [expr {$slot + 3}] [expr {$slot + 10}]]
         lappend measures ${name}_ef [energy_measure [expr {$slot + 10}] [expr {$slot + 17}]]
-        lappend measures ${name}_cr "integ i(v$name) from=[ns [expr {$slot + 3}]] to=[ns [expr {$slot + 10}]]"
-        lappend measures ${name}_cf "integ i(v$name) from=[ns [expr {$slot + 10}]] to=[ns [expr {$slot + 17}]]"
+        lappend measures ${name}_cr "integ i($source) from=[ns [expr {$slot + 3}]] to=[ns [expr {$slot + 10}]]"
+        lappend measures ${name}_cf "integ i($source) from=[ns [expr {$slot + 10}]] to=[ns [expr {$slot + 17}]]"
         lappend measures ${name}_q [level_measure [expr {$slot + 19}]]
-        lappend slots $pin $slot
+        lappend slots $group $pin $slot
         incr slot 20
     }
 
@@ -350,16 +383,16 @@ proc char::pin_run {slew} {
     require $results [dict keys [dict create {*}$measures]] $context
 
     set vdd [dict get $job vdd]
-    set figures [dict create]
-    foreach {pin slot} $slots {
-        set name [string tolower $pin]
+    set figures [dict create pins {} idle {}]
+    foreach {group pin slot} $slots {
+        set name ${group}_[string tolower $pin]
         if {[bit [dict get $results ${name}_q] $context] != 0} {
             fail "$context: Q changed while $pin toggled with CLK low"
         }
-        dict set figures $pin rise_energy [window_energy $results ${name}_er [expr {$slot + 3}] [expr {$slot + 10}]]
-        dict set figures $pin fall_energy [window_energy $results ${name}_ef [expr {$slot + 10}] [expr {$slot + 17}]]
-        dict set figures $pin rise_capacitance [expr {-[dict get $results ${name}_cr] / $vdd * 1e12}]
-        dict set figures $pin fall_capacitance [expr {[dict get $results ${name}_cf] / $vdd * 1e12}]
+        dict set figures $group $pin rise_energy [window_energy $results ${name}_er [expr {$slot + 3}] [expr {$slot + 10}]]
+        dict set figures $group $pin fall_energy [window_energy $results ${name}_ef [expr {$slot + 10}] [expr {$slot + 17}]]
+        dict set figures $group $pin rise_capacitance [expr {-[dict get $results ${name}_cr] / $vdd * 1e12}]
+        dict set figures $group $pin fall_capacitance [expr {[dict get $results ${name}_cf] / $vdd * 1e12}]
     }
     return $figures
 }
@@ -373,7 +406,6 @@ proc char::pin_run {slew} {
 proc char::leakage {} {
     variable job
     set description [dict get $job description]
-    set session [dict get $job session]
     set vdd [dict get $job vdd]
     set inputs [dict get $description inputs]
     set count [llength $inputs]
@@ -411,7 +443,7 @@ proc char::leakage {} {
                 store $stored $enable
                 lappend when [expr {$stored ? "Q" : "!Q"}]
                 lappend commands "op" "print v(q) [join $currents { }]" "destroy all"
-                set values [ngspice::parse [ngspice::command $session $commands] [concat v(q) $currents]]
+                set values [ngspice::parse [ngspice::command [dict get $job session] $commands] [concat v(q) $currents]]
                 set context "leakage state [join $when &]"
                 foreach name [concat v(q) $currents] {
                     if {![dict exists $values $name]} {
@@ -449,16 +481,29 @@ proc char::leakage {} {
 # before a 500 ps clock edge, it resolves and stores DE more than 2.5 ns
 # after the edge.
 namespace eval char {
-    variable lead 0.3
-    variable tail 6.0
+    variable lead   0.3
+    variable tail   6.0
+    variable margin 0.5
 }
 
+# Each stored bit has its own ngspice process, started when first needed,
+# because moving a process to the other bit reloads the circuit (0.3 s) and
+# a search visits both bits at every grid point.
 proc char::store {bit {enable 0}} {
     variable job
-    if {![dict exists $job stored] || [dict get $job stored] ne [list $bit $enable]} {
-        ngspice::command [dict get $job session] [list "alterparam bit=$bit" "alterparam enable=$enable" "reset"]
-        dict set job stored [list $bit $enable]
+    if {![dict exists $job sessions $bit]} {
+        set folder [dict get $job folder]
+        dict set job sessions $bit [ngspice::start [dict get $job deck] $folder \
+            [file join $folder ngspice_q$bit.log]]
+        dict set job levels $bit {0 0}
     }
+    set session [dict get $job sessions $bit]
+    if {[dict get $job levels $bit] ne [list $bit $enable]} {
+        ngspice::command $session [list "alterparam bit=$bit" "alterparam enable=$enable" "reset"]
+        dict set job levels $bit [list $bit $enable]
+    }
+    dict set job session $session
+    dict set job stored [list $bit $enable]
 }
 
 # Times of the clock edge and the data edge for an offset, both as late as
@@ -515,13 +560,21 @@ proc char::judged_run {pins edge stop direction} {
     return $measured
 }
 
-proc char::constraint_run {case pin edge kind offset data_slew clock_slew} {
+# reference is the settled clock-to-Q of a run in which Q must switch. Such
+# a run ends once its push-out is decided, a margin after the latest
+# passing crossing; a run in which Q must hold keeps the long tail.
+proc char::constraint_run {case pin edge kind offset data_slew clock_slew {reference ""}} {
     variable tail
+    variable margin
     lassign $case level stored side expected toggles
     store $stored
     lassign [constraint_pins $case $pin $edge $kind $offset $data_slew $clock_slew] pins clock_time data_time
     set data_end [expr {$data_time + [wave::ramp_time $data_slew] / 2.0}]
-    set stop [expr {max($clock_time + $tail, $data_end + 0.5)}]
+    set length $tail
+    if {$toggles && $reference ne ""} {
+        set length [expr {$margin + $search::pushout * $reference}]
+    }
+    set stop [expr {max($clock_time + $length, $data_end + 0.5)}]
     return [judged_run $pins $clock_time $stop [expr {$toggles ? ($expected ? "rise" : "fall") : ""}]]
 }
 
@@ -537,29 +590,31 @@ proc char::settled {clock_slew stored} {
     return [dict get $measured delay]
 }
 
-proc char::constraint_search {case pin edge kind data_slew clock_slew seed settled} {
+proc char::constraint_search {case pin edge kind data_slew clock_slew seed settled {width ""}} {
     variable job
     lassign $case level stored side expected toggles
     set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
     set expectation [dict create bit $expected toggles $toggles]
     set vdd [dict get $job vdd]
     set evaluate [list apply {{case pin edge kind data_slew clock_slew expectation reference vdd offset} {
-        set measured [char::constraint_run $case $pin $edge $kind $offset $data_slew $clock_slew]
+        set measured [char::constraint_run $case $pin $edge $kind $offset $data_slew $clock_slew $reference]
         return [search::judge $measured $expectation $reference $vdd]
     }} $case $pin $edge $kind $data_slew $clock_slew $expectation $reference $vdd]
     set label "$kind of $pin $edge storing $level with [join [lmap {name value} $side {string cat $name=$value}] { }] at data slew $data_slew ns and clock slew $clock_slew ns"
-    return [find $evaluate $seed $label]
+    return [find $evaluate $seed $label $width]
 }
 
 # Runs a search, failing the job where it does not close, and keeps its
-# answer and step count for the job's record. Returns {offset steps}.
-proc char::find {evaluate seed label} {
+# answer, steps and runs for the job's record. Returns {offset steps runs}.
+proc char::find {evaluate seed label {width ""}} {
     variable searches
-    if {[catch {search::run $evaluate $seed $label} result]} {
+    if {[catch {search::run $evaluate $seed $label $width} result]} {
         fail $result
     }
-    lassign $result offset steps
-    lappend searches [format "%-90s %9.4f ns %2d steps" $label $offset $steps]
+    lassign $result offset steps runs
+    set first [expr {$width eq "" ? $search::bracket : $width}]
+    lappend searches [format "%-90s %9.4f ns %2d steps %2d runs from %9.4f ns in %2.0f ps" \
+        $label $offset $steps $runs $seed [expr {$first * 1000}]]
     return $result
 }
 
@@ -640,57 +695,101 @@ proc char::grid_seed {results kind row column} {
     return [expr {$left + ($kind eq "setup" ? 0.12 : -0.12)}]
 }
 
-# The search runs in the first state of the other pins; every other state
-# is then run once at that answer, and searched again only where it fails
-# there, so that the limit holds in every state for little more than one
-# search.
-proc char::worst_side {case pin edge kind data_slew clock_slew seed settled} {
-    variable job
-    lassign $case level stored sides expected toggles
-    set worst [lindex $sides 0]
-    set first [lreplace $case 2 2 $worst]
-    lassign [constraint_search $first $pin $edge $kind $data_slew $clock_slew $seed $settled] offset steps
-    set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
-    set expectation [dict create bit $expected toggles $toggles]
-    foreach side [lrange $sides 1 end] {
-        set other [lreplace $case 2 2 $side]
-        set measured [constraint_run $other $pin $edge $kind $offset $data_slew $clock_slew]
-        lassign [search::judge $measured $expectation $reference [dict get $job vdd]] pass
-        if {!$pass} {
-            lassign [constraint_search $other $pin $edge $kind $data_slew $clock_slew $offset $settled] other_offset
-            if {$other_offset > $offset} {
-                set offset $other_offset
-                set worst $side
-            }
+# Every case of a constraint with each state of the other pins, one
+# variant each. A select pin has a case for each stored level.
+proc char::variants {cases} {
+    set variants {}
+    foreach case $cases {
+        foreach side [lindex $case 2] {
+            lappend variants [lreplace $case 2 2 $side]
+        }
+    }
+    return $variants
+}
+
+# The first variant is searched, every other one is run once at that
+# answer and searched only where it fails there, so that the limit holds
+# for all of them for little more than one search. search is called with a
+# variant and a seed and returns an offset, check with a variant and an
+# offset and returns whether it passes. Returns {offset worst}.
+proc char::worst_of {variants seed search check} {
+    set worst [lindex $variants 0]
+    set offset [{*}$search $worst $seed]
+    foreach variant [lrange $variants 1 end] {
+        if {[{*}$check $variant $offset]} {
+            continue
+        }
+        set other [{*}$search $variant $offset]
+        if {$other > $offset} {
+            set offset $other
+            set worst $variant
         }
     }
     return [list $offset $worst]
 }
 
-# Returns {clock_slew data_slew} -> offset for one sensitised case.
-proc char::constraint_grid {case pin edge kind settled} {
+# width is the first bracket of the first search. A variant that fails at
+# the answer is searched from there with the full bracket, because its own
+# limit may lie well above.
+proc char::worst_variant {variants pin edge kind data_slew clock_slew seed settled {width ""}} {
+    set search [list apply {{pin edge kind data_slew clock_slew settled first width variant seed} {
+        if {$variant ne $first} {
+            set width ""
+        }
+        lindex [char::constraint_search $variant $pin $edge $kind $data_slew $clock_slew $seed $settled $width] 0
+    }} $pin $edge $kind $data_slew $clock_slew $settled [lindex $variants 0] $width]
+    set check [list apply {{pin edge kind data_slew clock_slew settled variant offset} {
+        char::passes $variant $pin $edge $kind $offset $data_slew $clock_slew $settled
+    }} $pin $edge $kind $data_slew $clock_slew $settled]
+    return [worst_of $variants $seed $search $check]
+}
+
+proc char::passes {variant pin edge kind offset data_slew clock_slew settled} {
+    variable job
+    lassign $variant level stored side expected toggles
+    set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
+    set measured [constraint_run $variant $pin $edge $kind $offset $data_slew $clock_slew \
+        [expr {$toggles ? $reference : ""}]]
+    set expectation [dict create bit $expected toggles $toggles]
+    return [lindex [search::judge $measured $expectation $reference [dict get $job vdd]] 0]
+}
+
+# Returns {clock_slew data_slew} -> offset, the greatest over the variants.
+# The variant that was worst at a point is searched first at the next. A
+# point inside the grid is seeded from three neighbours and starts from a
+# narrow bracket; the others start from the full one. Along the first row
+# and column a hold moves against the setup of the same pin and edge, by
+# about as much, so a hold grid takes its steps from that setup grid turned
+# over.
+proc char::constraint_grid {variants pin edge kind settled} {
     variable constraint_slews
     variable shapes
+    variable interior_width
     set results [dict create]
     set grid [dict create]
+    set setup [list $pin setup $edge]
     set row 0
     foreach clock_slew $constraint_slews {
         set column 0
         foreach data_slew $constraint_slews {
             set here [list $row $column]
-            if {$row + $column > 0 && ($row == 0 || $column == 0) && [dict exists $shapes $kind]} {
+            set width ""
+            if {$row + $column > 0 && ($row == 0 || $column == 0) && $kind eq "hold" && [dict exists $shapes $setup]} {
+                set shape [dict get $shapes $setup]
+                set seed [expr {[dict get $results {0 0}] - [dict get $shape $here] + [dict get $shape {0 0}]}]
+            } elseif {$row + $column > 0 && ($row == 0 || $column == 0) && [dict exists $shapes $kind]} {
                 # The last grid of this kind gives the step from the corner
                 set shape [dict get $shapes $kind]
                 set seed [expr {[dict get $results {0 0}] + [dict get $shape $here] - [dict get $shape {0 0}]}]
             } else {
                 set seed [grid_seed $results $kind $row $column]
+                if {$row > 0 && $column > 0} {
+                    set width $interior_width
+                }
             }
-            lassign [worst_side $case $pin $edge $kind $data_slew $clock_slew $seed \
-                [dict get $settled $clock_slew]] offset worst
-
-            # The worst state so far is searched first at the next point
-            set sides [lindex $case 2]
-            set case [lreplace $case 2 2 [concat [list $worst] [lsearch -all -inline -exact -not $sides $worst]]]
+            lassign [worst_variant $variants $pin $edge $kind $data_slew $clock_slew $seed \
+                [dict get $settled $clock_slew] $width] offset worst
+            set variants [concat [list $worst] [lsearch -all -inline -exact -not $variants $worst]]
             dict set results $here $offset
             dict set grid [list $clock_slew $data_slew] $offset
             incr column
@@ -698,17 +797,7 @@ proc char::constraint_grid {case pin edge kind settled} {
         incr row
     }
     dict set shapes $kind $results
-    return $grid
-}
-
-# The greater offset of two grids at every point, so that the Liberty holds
-# for every stored level.
-proc char::worst_grid {grid other} {
-    dict for {key value} $other {
-        if {![dict exists $grid $key] || $value > [dict get $grid $key]} {
-            dict set grid $key $value
-        }
-    }
+    dict set shapes [list $pin $kind $edge] $results
     return $grid
 }
 
@@ -716,12 +805,9 @@ proc char::worst_grid {grid other} {
 # Job
 # ----------------------------------------------------------------------------
 
-proc char::main {cell corner_name netlist lef folder} {
+# Writes the deck and starts the first ngspice process
+proc char::open_job {cell corner_name netlist folder} {
     variable job
-    variable slews
-    variable constraint_slews
-
-    set started [clock milliseconds]
     set corner [cells::corner $corner_name]
     set description [cells::describe $cell]
     set job [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] description $description]
@@ -736,11 +822,38 @@ proc char::main {cell corner_name netlist lef folder} {
     if {![file isfile $models]} {
         fail "no combined models at $models"
     }
-    set area [liberty::lef_area $lef $cell]
     file mkdir $folder
     set deck [file join $folder deck.sp]
     write_deck $deck $description $corner [file normalize $netlist] $models
-    dict set job session [ngspice::start $deck $folder [file join $folder ngspice.log]]
+    dict set job deck $deck
+    dict set job folder $folder
+    store 0
+}
+
+# Stops every ngspice process of the job. Returns {transients cpu_seconds}.
+proc char::close_job {} {
+    variable job
+    set transients 0
+    set seconds 0.0
+    dict for {bit session} [dict get $job sessions] {
+        incr transients [ngspice::transients $session]
+        set seconds [expr {$seconds + [ngspice::cpu $session]}]
+        ngspice::stop $session
+    }
+    dict set job sessions {}
+    return [list $transients $seconds]
+}
+
+proc char::main {cell corner_name netlist lef folder} {
+    variable job
+    variable slews
+    variable constraint_slews
+
+    set started [clock milliseconds]
+    open_job $cell $corner_name $netlist $folder
+    set area [liberty::lef_area $lef $cell]
+    set corner [cells::corner $corner_name]
+    set description [dict get $job description]
 
     set figures [dict create corner $corner description $description]
 
@@ -758,8 +871,11 @@ proc char::main {cell corner_name netlist lef folder} {
     # one.
     ngspice::command [dict get $job session] [list "option trtol=1"]
     foreach slew $slews {
+        set references {}
         foreach load [dict get $description loads] {
-            dict set figures arcs $slew $load [arc_run $slew $load]
+            set arc [arc_run $slew $load $references]
+            set references [dict get $arc references]
+            dict set figures arcs $slew $load [dict remove $arc references]
         }
     }
 
@@ -775,71 +891,61 @@ proc char::main {cell corner_name netlist lef folder} {
 
     # Data pins
     foreach slew $slews {
-        dict set figures pins $slew [pin_run $slew]
+        set measured [pin_run $slew]
+        dict set figures pins $slew [dict get $measured pins]
+        dict set figures idle $slew [dict get $measured idle]
     }
 
-    # Settled delays, pulse widths and constraints, grouped by the stored bit
-    # because each change of it resets the circuit
+    # Settled delays, pulse widths and constraints
     set settled [dict create]
-    set grids [dict create]
     foreach stored {0 1} {
         set direction [expr {$stored ? "fall" : "rise"}]
         foreach clock_slew $constraint_slews {
             dict set settled $clock_slew $direction [settled $clock_slew $stored]
         }
+    }
 
-        if {$stored == 0} {
-            foreach level {high low} {
-                set widths {}
-                foreach clock_slew $constraint_slews {
-                    set seed [expr {[llength $widths] == 0 ? 0.3 : [lindex $widths end]}]
-                    lassign [pulse_search $level $clock_slew $seed [dict get $settled $clock_slew rise]] width steps
-                    dict set figures pulse $level $clock_slew $width
-                    lappend widths $width
-                }
-            }
-        }
-
-        foreach pin [dict get $description inputs] {
-            if {$pin eq "CLK"} {
-                continue
-            }
-            foreach kind {setup hold} {
-                foreach edge {rise fall} {
-                    set cases [cells::constraint_cases $description $pin $edge $kind]
-                    if {[llength $cases] == 0} {
-                        fail "no state lets $pin decide the stored bit for $kind $edge"
-                    }
-                    foreach case $cases {
-                        if {[lindex $case 1] != $stored} {
-                            continue
-                        }
-                        set key [list $pin $kind $edge]
-                        set grid [expr {[dict exists $grids $key] ? [dict get $grids $key] : {}}]
-                        dict set grids $key [worst_grid $grid [constraint_grid $case $pin $edge $kind $settled]]
-                    }
-                }
-            }
+    foreach level {high low} {
+        set widths {}
+        foreach clock_slew $constraint_slews {
+            set seed [expr {[llength $widths] == 0 ? 0.3 : [lindex $widths end]}]
+            lassign [pulse_search $level $clock_slew $seed [dict get $settled $clock_slew rise]] width steps
+            dict set figures pulse $level $clock_slew $width
+            lappend widths $width
         }
     }
-    dict for {key grid} $grids {
-        lassign $key pin kind edge
-        dict set figures constraints $pin $kind $edge $grid
+
+    foreach pin [dict get $description inputs] {
+        if {$pin eq "CLK"} {
+            continue
+        }
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set cases [cells::constraint_cases $description $pin $edge $kind]
+                if {[llength $cases] == 0} {
+                    fail "no state lets $pin decide the stored bit for $kind $edge"
+                }
+                dict set figures constraints $pin $kind $edge \
+                    [constraint_grid [variants $cases] $pin $edge $kind $settled]
+            }
+        }
     }
 
     set channel [open [file join $folder searches.txt] w]
     puts $channel [join $char::searches \n]
     close $channel
 
-    set transients [ngspice::transients [dict get $job session]]
-    ngspice::stop [dict get $job session]
+    lassign [close_job] transients simulator
+    set own [ngspice::cpu_seconds self]
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     liberty::write_cell [file join $folder cell.lib] $figures $area
+    set line [format "%s %s %d transients %.1f s, CPU %.1f s tclsh %.1f s ngspice" \
+        $cell $corner_name $transients $seconds $own $simulator]
     set channel [open [file join $folder job.txt] w]
-    puts $channel [format "%s %s %d transients %.1f s" $cell $corner_name $transients $seconds]
+    puts $channel $line
     close $channel
-    puts [format "char: %s at %s: %d transients, %.1f s" $cell $corner_name $transients $seconds]
+    puts "char: $line"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -216,6 +216,13 @@ proc liberty::cell_text {figures area} {
             dict set energies $slew [dict get $figures pins $slew $pin]
         }
         lappend lines [input_power $when $energies $slews]
+        if {[dict exists $description idle_states $pin]} {
+            set energies [dict create]
+            foreach slew $slews {
+                dict set energies $slew [dict get $figures idle $slew $pin]
+            }
+            lappend lines [input_power [lindex [dict get $description idle_states $pin] 0] $energies $slews]
+        }
         lappend lines "            max_transition : 1.500000;"
         lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
         lappend lines "            rise_capacitance : [number $rise_capacitance];"

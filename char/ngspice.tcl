@@ -52,6 +52,49 @@ proc ngspice::stop {session} {
     dict unset sessions $session
 }
 
+# CPU seconds from a /proc stat file, user and system: {own children},
+# where children counts the child processes that have been waited for
+proc ngspice::stat_times {path} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || $ticks <= 0} {
+            error "cannot read the clock ticks per second: $ticks"
+        }
+    }
+    if {[catch {open $path r} channel]} {
+        error "cannot read CPU times: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    # The command name in parentheses may hold spaces and parentheses
+    set end [string last ")" $text]
+    if {$end < 0} {
+        error "$path holds no command name in parentheses"
+    }
+    set fields [regexp -all -inline {\S+} [string range $text $end+1 end]]
+    set times [lrange $fields 11 14]
+    if {[llength $times] != 4} {
+        error "$path ends before its CPU times"
+    }
+    foreach value $times {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "$path gives '$value' where a CPU time in ticks was expected"
+        }
+    }
+    lassign $times user system children_user children_system
+    return [list [expr {double($user + $system) / $ticks}] [expr {double($children_user + $children_system) / $ticks}]]
+}
+
+proc ngspice::cpu_seconds {pid} {
+    return [lindex [stat_times /proc/$pid/stat] 0]
+}
+
+proc ngspice::cpu {session} {
+    variable sessions
+    return [cpu_seconds [lindex [pid [dict get $sessions $session channel]] 0]]
+}
+
 proc ngspice::transients {session} {
     variable sessions
     return [dict get $sessions $session transients]

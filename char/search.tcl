@@ -4,7 +4,8 @@
 
 namespace eval search {
     variable bracket      0.050
-    variable resolution   0.0005
+    variable resolution   0.002
+    variable finest       0.0001
     variable limit        12
     variable ladder_limit 20
     variable pushout      1.10
@@ -62,16 +63,30 @@ proc search::judge {measured expected settled vdd} {
 # Search
 # ----------------------------------------------------------------------------
 
+# A tenth of the limit where that is finer than the resolution, because
+# signoff probes 30 % short of every limit and a limit of a few picoseconds
+# written 2 ps long would still pass there.
+proc search::resolution_at {offset} {
+    variable resolution
+    variable finest
+    return [expr {max($finest, min($resolution, abs($offset) / 10.0))}]
+}
+
 # Finds the least passing offset. evaluate is a command prefix called with an
 # offset in ns, returning {pass metric}; offsets above the answer pass. A
-# ladder from the seed finds a bracket as wide as the bracket setting, one
-# end failing and one passing. The search then bisects it, straddling once an
-# estimate from the metric's fit or secant where there is one, and stops when
-# the bracket is no wider than the resolution. Its limit counts the steps
-# after the ladder, which has a limit of its own. Returns {offset steps}.
-proc search::run {evaluate seed {label ""}} {
-    variable resolution
+# ladder from the seed finds a bracket of the given width (by default the
+# bracket setting), one end failing and one passing. The search then bisects
+# it, straddling once an estimate from the metric's fit or secant where there
+# is one, and stops when the bracket is no wider than the resolution at its
+# passing end, which is the answer written. Its limit counts the steps after
+# the ladder, which has a limit of its own. Returns {offset steps runs},
+# where runs counts the ladder's runs as well.
+proc search::run {evaluate seed {label ""} {width ""}} {
     variable limit
+    variable bracket
+    if {$width eq ""} {
+        set width $bracket
+    }
 
     set steps 0
     set passing {}
@@ -91,7 +106,7 @@ proc search::run {evaluate seed {label ""}} {
         return $result
     }} $evaluate $label]
 
-    lassign [bracket $evaluate $seed $label] low low_result high high_result
+    lassign [bracket $evaluate $seed $label $width] low low_result high high_result ladder
     lassign $low_result  low_pass  low_metric
     lassign $high_result high_pass high_metric
     if {$high_metric ne ""} {
@@ -99,10 +114,10 @@ proc search::run {evaluate seed {label ""}} {
     }
 
     # Steps inside the bracket. Once an estimate of the answer is at hand,
-    # two steps straddle it a resolution to each side; every other step
-    # bisects. Noise near the answer then costs no more than two steps.
+    # two steps straddle it half a resolution to each side, which closes the
+    # search where the estimate holds; every other step bisects.
     set straddled 0
-    while {$high - $low > $resolution} {
+    while {$high - $low > [set resolution [resolution_at $high]] + 1e-9} {
         set needed [expr {int(ceil(log(($high - $low) / $resolution) / log(2)))}]
         set estimate ""
         if {!$straddled && $steps + 2 + $needed <= $limit} {
@@ -113,7 +128,7 @@ proc search::run {evaluate seed {label ""}} {
         }
         if {$estimate ne ""} {
             set straddled 1
-            set points [list [expr {$estimate + $resolution}] [expr {$estimate - $resolution}]]
+            set points [list [expr {$estimate + $resolution / 2.0}] [expr {$estimate - $resolution / 2.0}]]
         } else {
             set points [list [expr {($low + $high) / 2.0}]]
         }
@@ -131,7 +146,7 @@ proc search::run {evaluate seed {label ""}} {
             }
         }
     }
-    return [list $high $steps]
+    return [list $high $steps [expr {$ladder + $steps}]]
 }
 
 # Near the answer both criteria grow like a / (x - x0): the push-out over
@@ -178,17 +193,20 @@ proc search::evaluate {evaluate label x} {
 }
 
 # Steps from the seed until the answer lies between two offsets one bracket
-# apart. A seed within half a bracket of the answer costs two runs; a seed
-# further off is walked in steps that double up to 400 ps, and the last step
-# is then halved down to the bracket, so that a poor prediction never uses
-# up the search's own steps. Returns {fail_offset fail_result pass_offset
-# pass_result}.
-proc search::bracket {evaluate seed label} {
+# width apart. A seed within half a width of the answer costs two runs; a
+# seed further off is walked in steps that double up to 400 ps, and the last
+# step is then halved down to the width, so that a poor prediction never
+# uses up the search's own steps. Returns {fail_offset fail_result
+# pass_offset pass_result}.
+proc search::bracket {evaluate seed label {width ""}} {
     variable bracket
     variable ladder_limit
+    if {$width eq ""} {
+        set width $bracket
+    }
 
-    set step $bracket
-    set x [expr {$seed - $bracket / 2.0}]
+    set step $width
+    set x [expr {$seed - $width / 2.0}]
     set result [evaluate $evaluate $label $x]
     for {set count 1} {$count <= $ladder_limit} {incr count} {
         set next [expr {[lindex $result 0] ? $x - $step : $x + $step}]
@@ -206,9 +224,9 @@ proc search::bracket {evaluate seed label} {
         error "search $label: no pass and fail within $ladder_limit ladder steps from $seed ns"
     }
 
-    while {abs($next - $x) > $bracket + 0.0001} {
+    while {abs($next - $x) > $width + 0.0001} {
         if {[incr count] > $ladder_limit} {
-            error "search $label: the ladder did not narrow to [expr {$bracket * 1000}] ps within $ladder_limit steps"
+            error "search $label: the ladder did not narrow to [expr {$width * 1000}] ps within $ladder_limit steps"
         }
         set middle [expr {($x + $next) / 2.0}]
         set middle_result [evaluate $evaluate $label $middle]
@@ -221,8 +239,9 @@ proc search::bracket {evaluate seed label} {
         }
     }
 
+    set runs [expr {$count + 1}]
     if {[lindex $result 0]} {
-        return [list $next $next_result $x $result]
+        return [list $next $next_result $x $result $runs]
     }
-    return [list $x $result $next $next_result]
+    return [list $x $result $next $next_result $runs]
 }

@@ -62,11 +62,12 @@ tests and runs in the table are planned.
        transient count in CI. The tests search-pushout-closes,
        search-pushout-far-seed and search-twelve-steps feed the search known
        curves and count its steps, and search-thirteenth-step must fail.
-       Still open: in the make lib run of step 2 on the 8-core machine, the
-       jobs of acf_sedff_recirc_1 took 350 s (tt_025C_1v80, 2626
-       transients) and 369 s (ss_100C_1v60, 2671 transients), about twice
-       the 3 core-minutes budgeted, so the recount of Section 12 passes
-       50 minutes on 2 cores and is returned to the architects.
+       In the make lib run of step 2 on the 8-core machine, the jobs of
+       acf_sedff_recirc_1 took 350 s (tt_025C_1v80, 2626 transients) and
+       369 s (ss_100C_1v60, 2671 transients), about twice the 3
+       core-minutes budgeted, and the review after step 4 set new methods
+       and a budget for each kind of job (finding 20). Section 9 below
+       recounts the time budget from CI after step 5a.
    * - 2
      - The e_high cross-check added only the CLK to Q arc and the load's
        C V\ :sup:`2`. For the kit's sdfxtp_1 the bench counts about 78 fJ a
@@ -184,11 +185,12 @@ tests and runs in the table are planned.
      - The characteriser is bit-reproducible (fixed decks and options, one
        thread, no seed from the clock), so the rebuilt Liberty and Verilog
        equal the committed ones (Section 5).
-     - From step 2. make test runs the tt_025C_1v80 job of
-       acf_sedff_recirc_1 a second time, the test job-repeatable requires
-       the two cell groups to be equal to the byte, and the rebuilt check of
-       signoff compares the committed Liberty and Verilog with the rebuilt
-       ones.
+     - From step 2. The test job-sample-repeatable runs a sample of the
+       tt_025C_1v80 job of acf_sedff_recirc_1 (one clock-to-Q run, one
+       clock energy run and two searches) twice, each time in fresh ngspice
+       processes, and requires the same figures to the last digit. Until
+       step 5a the whole job ran twice. The rebuilt check of signoff
+       compares the committed Liberty and Verilog with the rebuilt ones.
 
 4. Second Review
 ================

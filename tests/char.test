@@ -103,13 +103,22 @@ test search-both-directions {the bracket widens downwards as well as upwards} -b
 
 # Pass or fail alone leaves only bisection after the ladder, so a 50 ps
 # bracket takes 12 steps to reach a resolution of 0.02 ps (50 ps / 2^12 is
-# 0.0122 ps) and a 13th to reach 0.01 ps.
-proc steps_at {resolution} {
-    set saved [list $search::resolution $search::limit]
+# 0.0122 ps) and a 13th to reach 0.01 ps. The finest resolution is lowered
+# with the resolution here, so that only the step count is tried.
+proc with_resolution {resolution script} {
+    set saved [list $search::resolution $search::finest $search::limit]
     set search::resolution $resolution
-    set search::limit 100
-    set failed [catch {search::run {step_curve 0.0737} 0.0 test} result]
-    lassign $saved search::resolution search::limit
+    set search::finest $resolution
+    set failed [catch {uplevel 1 $script} result]
+    lassign $saved search::resolution search::finest search::limit
+    return [list $failed $result]
+}
+
+proc steps_at {resolution} {
+    lassign [with_resolution $resolution {
+        set search::limit 100
+        search::run {step_curve 0.0737} 0.0 test
+    }] failed result
     if {$failed} {
         error $result
     }
@@ -117,10 +126,7 @@ proc steps_at {resolution} {
 }
 
 test search-twelve-steps {a search that needs exactly 12 steps closes} -body {
-    set saved $search::resolution
-    set search::resolution 0.00002
-    set failed [catch {search::run {step_curve 0.0737} 0.0 test} result]
-    set search::resolution $saved
+    lassign [with_resolution 0.00002 {search::run {step_curve 0.0737} 0.0 test}] failed result
     list [steps_at 0.00002] $failed [lindex $result 1]
 } -result {12 0 12}
 
@@ -128,12 +134,36 @@ test search-thirteenth-step {a search that needs a 13th step fails} -body {
     if {[steps_at 0.00001] != 13} {
         error "the search no longer needs exactly 13 steps"
     }
-    set saved $search::resolution
-    set search::resolution 0.00001
-    set failed [catch {search::run {step_curve 0.0737} 0.0 test} result]
-    set search::resolution $saved
+    lassign [with_resolution 0.00001 {search::run {step_curve 0.0737} 0.0 test}] failed result
     list $failed [string match "*did not close within 12 steps*" $result]
 } -result {1 1}
+
+test resolution-large {a limit of 20 ps or more is searched to 2 ps, either sign} -body {
+    list [search::resolution_at 0.5] [search::resolution_at 0.02] [search::resolution_at -0.3]
+} -result {0.002 0.002 0.002}
+
+test resolution-tenth {just under 20 ps the resolution is a tenth of the limit} -body {
+    format %.6f [search::resolution_at 0.0199]
+} -result 0.001990
+
+test resolution-finest {near zero the resolution stops at 0.1 ps} -body {
+    list [search::resolution_at 0.0] [search::resolution_at 0.00099] [format %.6f [search::resolution_at 0.00101]]
+} -result {0.0001 0.0001 0.000101}
+
+# signoff tries each limit and a point 30 % short of it, which must fail
+test search-three-ps {a boundary of 3 ps is written at most 4.2 ps, so 30 % short of it fails} -body {
+    set found {}
+    foreach seed {0.0 0.03 -0.04} {
+        lassign [search::run {step_curve 0.003} $seed test] offset
+        lappend found [expr {$offset >= 0.003 && $offset <= 0.0042 && 0.7 * $offset < 0.003}]
+    }
+    set found
+} -result {1 1 1}
+
+test search-two-ps {a boundary of 150 ps is written at most 2 ps past it} -body {
+    lassign [search::run {step_curve 0.15} 0.1 test] offset
+    expr {$offset >= 0.15 && $offset <= 0.152}
+} -result 1
 
 test search-straddle-bound {with the real resolution no search needs more than 9 steps} -body {
     set most 0
@@ -190,17 +220,116 @@ test cases-scan-enable {SCE falling under setup toggles Q at both levels} -body 
     lmap case [cells::constraint_cases $sedff SCE fall setup] {lrange $case 0 1}
 } -result {{0 1} {1 0}}
 
-test worst-grid-first-greater {the greater offset is kept when the first grid holds it} -body {
-    char::worst_grid {{0.01 0.01} 0.30 {0.5 0.01} 0.10} {{0.01 0.01} 0.20 {0.5 0.01} 0.40}
-} -result {{0.01 0.01} 0.30 {0.5 0.01} 0.40}
+# ----------------------------------------------------------------------------
+# Worst of several variants
+# ----------------------------------------------------------------------------
 
-test worst-grid-second-greater {the greater offset is kept when the second grid holds it} -body {
-    char::worst_grid {{0.01 0.01} 0.20 {0.5 0.01} 0.40} {{0.01 0.01} 0.30 {0.5 0.01} 0.10}
-} -result {{0.01 0.01} 0.30 {0.5 0.01} 0.40}
+# Each variant passes from its own boundary up. The searches are counted.
+proc boundary_search {boundaries variant seed} {
+    lappend ::searched $variant
+    return [expr {[dict get $boundaries $variant] + 0.001}]
+}
 
-test worst-grid-negative {negative holds keep the one nearer zero} -body {
-    list [char::worst_grid {k -0.20} {k -0.10}] [char::worst_grid {k -0.10} {k -0.20}]
-} -result {{k -0.10} {k -0.10}}
+proc boundary_check {boundaries variant offset} {
+    lappend ::checked $variant
+    return [expr {$offset >= [dict get $boundaries $variant]}]
+}
+
+proc worst_of {variants boundaries} {
+    set ::searched {}
+    set ::checked {}
+    lassign [char::worst_of $variants 0.0 [list boundary_search $boundaries] [list boundary_check $boundaries]] offset worst
+    return [list [format %.3f $offset] $worst $::searched $::checked]
+}
+
+test worst-of-second-passes {a second stored level that passes at the first answer keeps it, unsearched} -body {
+    worst_of {q0 q1} {q0 0.100 q1 0.080}
+} -result {0.101 q0 q0 q1}
+
+test worst-of-second-fails {a second stored level that fails at the first answer is searched and wins} -body {
+    worst_of {q1 q0} {q0 0.100 q1 0.080}
+} -result {0.101 q0 {q1 q0} q0}
+
+test worst-of-negative {negative limits keep the one nearer zero, in both orders} -body {
+    list [worst_of {a b} {a -0.200 b -0.100}] [worst_of {b a} {a -0.200 b -0.100}]
+} -result {{-0.099 b {a b} b} {-0.099 b b a}}
+
+test worst-of-sides {every side state is run at the answer, and only a failing one searched} -body {
+    worst_of {a b c d} {a 0.100 b 0.050 c 0.150 d 0.120}
+} -result {0.151 c {a c} {b c d}}
+
+test variants-select-pin {a select pin gives a variant for each stored level and side state} -body {
+    set variants [char::variants [cells::constraint_cases $sedff DE rise setup]]
+    list [llength $variants] [lsort -unique [lmap variant $variants {lindex $variant 1}]] \
+        [lsort -unique [lmap variant $variants {dict size [lindex $variant 2]}]]
+} -result {4 {0 1} 3}
+
+# ----------------------------------------------------------------------------
+# Length of a constraint run
+# ----------------------------------------------------------------------------
+
+# The simulator is replaced by a Q that crosses 50 % at a given time after
+# the clock edge, rising where it must switch and flipping from a held 0
+# where it must hold. As in the real run, the stored bit is read 0.1 ns
+# before the run ends, and a crossing after that is not seen.
+proc fake_run {crossing pins edge stop direction} {
+    set ::stop [expr {$stop - $edge}]
+    set seen [expr {$edge + $crossing < $stop - 0.1}]
+    if {$direction eq ""} {
+        return [dict create bit $seen low 0.0 high [expr {$seen ? 1.8 : 0.0}]]
+    }
+    if {!$seen} {
+        return [dict create bit 0 low 0.0 high 0.0]
+    }
+    return [dict create bit 1 delay $crossing low 0.0 high 1.8]
+}
+
+proc judged_with {crossing case pin edge kind reference} {
+    set saved [expr {[info exists char::job] ? $char::job : {}}]
+    rename char::judged_run saved_judged_run
+    rename char::store saved_store
+    proc char::judged_run {pins edge stop direction} "fake_run $crossing \$pins \$edge \$stop \$direction"
+    proc char::store {bit {enable 0}} {}
+    set char::job [dict create vdd 1.8 description $::sedff]
+    set failed [catch {
+        set measured [char::constraint_run $case $pin $edge $kind 0.3 0.053 0.053 \
+            [expr {[lindex $case 4] ? $reference : ""}]]
+        search::judge $measured [dict create bit [lindex $case 3] toggles [lindex $case 4]] $reference 1.8
+    } result]
+    rename char::judged_run {}
+    rename char::store {}
+    rename saved_judged_run char::judged_run
+    rename saved_store char::store
+    set char::job $saved
+    if {$failed} {
+        error $result
+    }
+    return [lindex $result 0]
+}
+
+set switching {1 0 {DE 1 SCD 0 SCE 0} 1 1}
+set holding   {0 0 {D 1 SCD 0 SCE 0} 0 0}
+
+test run-switch-before-deadline {Q crossing just before 1.10 times the settled delay passes} -body {
+    judged_with 0.4399 $switching D rise setup 0.4
+} -result 1
+
+test run-switch-after-deadline {Q crossing just after 1.10 times the settled delay fails} -body {
+    judged_with 0.4401 $switching D rise setup 0.4
+} -result 0
+
+test run-switch-length {a run in which Q must switch ends 0.5 ns past its push-out deadline} -body {
+    judged_with 0.4 $switching D rise setup 0.4
+    format %.3f $::stop
+} -result 0.940
+
+test run-hold-late-flip {Q that must hold and flips late in the tail fails} -body {
+    list [judged_with 5.5 $holding DE fall setup 1.0] [format %.1f $::stop]
+} -result {0 6.0}
+
+test run-hold-quiet {Q that holds to the end of the tail passes} -body {
+    judged_with 6.5 $holding DE fall setup 1.0
+} -result 1
 
 test corner-name {a corner is read from its name} -body {
     cells::corner ss_100C_1v60
@@ -337,6 +466,54 @@ test library-not-a-cell {a cell group file that is not one whole group is refuse
 } -returnCodes error -match glob -result {*not one whole cell group*}
 
 # ----------------------------------------------------------------------------
+# CPU time and transient counts
+# ----------------------------------------------------------------------------
+
+set stat_cases [file join $root tests cases char]
+set ticks [exec getconf CLK_TCK]
+
+test stat-times {own and waited children's CPU come from a stat line whose name holds spaces} -body {
+    lassign [ngspice::stat_times [file join $stat_cases stat_spaces.txt]] own children
+    list [expr {$own == 300.0 / $ticks}] [expr {$children == 1500.0 / $ticks}]
+} -result {1 1}
+
+test stat-short {a stat line that ends before its CPU times fails} -body {
+    ngspice::stat_times [file join $stat_cases stat_short.txt]
+} -returnCodes error -match glob -result {*ends before its CPU times}
+
+test stat-garbled {a CPU time that is not a count of ticks fails} -body {
+    ngspice::stat_times [file join $stat_cases stat_garbled.txt]
+} -returnCodes error -match glob -result {*gives '5x' where a CPU time in ticks was expected}
+
+test stat-missing {a missing stat file fails} -body {
+    ngspice::stat_times [file join $stat_cases nosuch.txt]
+} -returnCodes error -match glob -result {cannot read CPU times: *}
+
+test stat-self {this process has used some CPU and is its own reader} -body {
+    lassign [ngspice::stat_times /proc/self/stat] own children
+    expr {$own > 0 && $children >= 0}
+} -result 1
+
+source [file join $root char jobtime.tcl]
+
+test jobtime-transients {the transient count is read from a job's record} -body {
+    jobtime::transients $stat_cases
+} -result 1725
+
+test jobtime-no-record {a job without its record fails} -body {
+    jobtime::transients [file join $scratch nosuch]
+} -returnCodes error -match glob -result {the job wrote no *job.txt}
+
+test jobtime-garbled-record {a record without a transient count fails} -body {
+    set folder [file join $scratch garbled_job]
+    file mkdir $folder
+    set channel [open [file join $folder job.txt] w]
+    puts $channel "acf_sedff_recirc_1 tt_025C_1v80 many transients"
+    close $channel
+    jobtime::transients $folder
+} -returnCodes error -match glob -result {*holds no transient count*}
+
+# ----------------------------------------------------------------------------
 # Jobs
 # ----------------------------------------------------------------------------
 
@@ -358,18 +535,43 @@ test job-missing-netlist {a job without its netlist fails and names it} -body {
     list $status [string match "*no extracted netlist*" $output]
 } -result {1 1}
 
-# make test runs the tt_025C_1v80 job of acf_sedff_recirc_1 twice, once for
-# the library and once more beside it; the two cell groups must be equal to
-# the byte.
-test job-repeatable {one characterisation job run twice gives the same Liberty} -body {
-    set built  [file join $root build char tt_025C_1v80 acf_sedff_recirc_1 cell.lib]
-    set repeat [file join $root build repeat tt_025C_1v80 acf_sedff_recirc_1 cell.lib]
-    foreach path [list $built $repeat] {
-        if {![file isfile $path]} {
-            error "$path is missing: make test builds it"
-        }
+# A sample of a job (one clock-to-Q run, one clock energy run and two
+# searches) is run twice, each time in a fresh ngspice process, and must
+# give the same figures to the last digit.
+set sample_script {
+    lassign $argv root netlist folder
+    source [file join $root char characterise.tcl]
+    char::open_job acf_sedff_recirc_1 tt_025C_1v80 $netlist $folder
+    dict set char::job leakage 0.0
+    set settled [dict create rise [char::settled 0.053 0]]
+    set figures [list \
+        [char::arc_run 0.053 0.0035] \
+        [char::clock_run 0.053 {DE 0 SCE 0 D !Q SCD !Q}] \
+        [char::constraint_search {1 0 {DE 1 SCD 0 SCE 0} 1 1} D rise setup 0.053 0.053 0.15 $settled] \
+        [char::constraint_search {0 0 {D 1 SCD 0 SCE 0} 0 0} DE fall setup 0.053 0.053 0.15 $settled]]
+    char::close_job
+    puts [list sample $figures]
+}
+
+test job-sample-repeatable {a sample of a job run twice gives the same figures} -body {
+    set netlist [file join $root build extracted acf_sedff_recirc_1.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist is missing: make test builds it"
     }
-    expr {[read_file $repeat] eq [read_file $built]}
-} -result 1
+    set script [file join $scratch sample.tcl]
+    set channel [open $script w]
+    puts $channel $sample_script
+    close $channel
+    set outputs {}
+    foreach run {1 2} {
+        set output [exec [info nameofexecutable] $script $root $netlist [file join $scratch sample$run] 2>@1]
+        set line [lsearch -inline -glob [split $output \n] {sample *}]
+        if {$line eq ""} {
+            error "the sample printed no figures: $output"
+        }
+        lappend outputs $line
+    }
+    list [expr {[lindex $outputs 0] eq [lindex $outputs 1]}] [llength [lindex $outputs 0 1]]
+} -result {1 4}
 
 cleanupTests

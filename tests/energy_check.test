@@ -52,22 +52,23 @@ proc altered {name map} {
     return [write_text $name $changed]
 }
 
-proc rows {corner e_low e_high} {
-    return [list e_high_acf_case_1,$corner,$e_high,fJ,layout e_low_acf_case_1,$corner,$e_low,fJ,layout]
+proc rows {corner e_low e_high {e_low_data 19.65}} {
+    return [list e_high_acf_case_1,$corner,$e_high,fJ,layout e_low_acf_case_1,$corner,$e_low,fJ,layout \
+        e_low_data_acf_case_1,$corner,$e_low_data,fJ,layout]
 }
 
 # A values.csv with other cells' and other figures' rows around the given ones
 proc values {name lines} {
     set text [join [list row,where,value,unit,netlist \
-        e_low_data_acf_case_1,case_a,32.0,fJ,layout {*}$lines \
+        e_low_data_acf_other_1,case_a,32.0,fJ,layout {*}$lines \
         e_high_acf_other_1,case_a,95.0,fJ,layout] \n]
     return [write_text $name $text\n]
 }
 
 # Figures that judge fails against a Liberty sum
-proc failed {sum e_low e_high} {
+proc failed {sum e_low e_high {e_low_data 19.65}} {
     set found {}
-    foreach line [energy_check::judge [dict create e_low $e_low e_high $e_high] $sum] {
+    foreach line [energy_check::judge [dict create e_low $e_low e_high $e_high e_low_data $e_low_data] $sum] {
         if {[string match FAIL* $line]} {
             lappend found [lindex $line 1]
         }
@@ -139,6 +140,7 @@ test holds-dangling {an operator without its operand fails} -body {
 #   E_CLK DE&!SCE   rise 40 - 2/4 = 39.5, fall 52 - 4/4 = 51
 #   E_Q at 5 fF     rise 22.4 + 2.2/4 = 22.95, fall 24.4 + 1.2/4 = 24.7
 #   E_D             rise 24 - 2/4 = 23.5, fall 25 - 2/4 = 24.5
+#   E_D !SCE&!DE    rise 11 - 1/4 = 10.75, fall 12 - 1/4 = 11.75
 # With 10 to 90 % thresholds the slew is 0.12 ns, five eighths of the way,
 # and E_CLK !DE&!SCE is 3.25 - 1.75 = 1.5 fJ.
 
@@ -153,6 +155,10 @@ test sum-low {e_low holds the disabled clock and the CLK pin charge} -body {
 test sum-high {e_high holds the enabled clock, Q, the load, the CLK pin charge and D} -body {
     terms $sum e_high
 } -result {{clock 90.500} {pin 8.100} {output 23.825} {load 8.100} {data 24.000}}
+
+test sum-low-data {e_low_data holds e_low and the mean D energy with the enable off} -body {
+    terms $sum e_low_data
+} -result {{clock 0.300} {pin 8.100} {data 11.250}}
 
 test sum-thresholds {10 to 90 % thresholds give a slew of 0.12 ns} -body {
     set path [altered thresholds.lib {
@@ -172,8 +178,8 @@ test sum-thresholds-unequal {rise and fall slews over different spans are refuse
 } -returnCodes error -match glob -result {*rising slews over 80.0 % and falling ones over 60.0 %*}
 
 test sum-report {the report gives each term and the error} -body {
-    energy_check::judge {e_low 8.82 e_high 154.525} $sum
-} -result {{PASS e_low  case_a: bench 8.82 fJ, Liberty 8.40 fJ (clock 0.30, pin 8.10), +5.0 % against 15.0 %} {PASS e_high case_a: bench 154.53 fJ, Liberty 154.53 fJ (clock 90.50, pin 8.10, output 23.83, load 8.10, data 24.00), +0.0 % against 2.5 %}}
+    energy_check::judge {e_low 8.82 e_high 154.525 e_low_data 18.6675} $sum
+} -result {{PASS e_low      case_a: bench 8.82 fJ, Liberty 8.40 fJ (clock 0.30, pin 8.10), +5.0 % against 15.0 %} {PASS e_high     case_a: bench 154.53 fJ, Liberty 154.53 fJ (clock 90.50, pin 8.10, output 23.83, load 8.10, data 24.00), +0.0 % against 2.5 %} {PASS e_low_data case_a: bench 18.67 fJ, Liberty 19.65 fJ (clock 0.30, pin 8.10, data 11.25), -5.0 % against 15.0 %}}
 
 # ----------------------------------------------------------------------------
 # Limits, on 8.4 fJ and 154.525 fJ
@@ -211,6 +217,22 @@ test limit-high-below-outside {e_high just over 2.5 % below fails} -body {
     failed $sum 8.4 150.65
 } -result e_high
 
+test limit-data-above-inside {e_low_data just under 15 % above passes} -body {
+    failed $sum 8.4 154.525 22.59
+} -result {}
+
+test limit-data-above-outside {e_low_data just over 15 % above fails} -body {
+    failed $sum 8.4 154.525 22.61
+} -result e_low_data
+
+test limit-data-below-inside {e_low_data just under 15 % below passes} -body {
+    failed $sum 8.4 154.525 16.71
+} -result {}
+
+test limit-data-below-outside {e_low_data just over 15 % below fails} -body {
+    failed $sum 8.4 154.525 16.69
+} -result e_low_data
+
 test limit-zero {a bench figure of zero fails} -body {
     failed $sum 0.0 154.525
 } -result e_low
@@ -234,7 +256,20 @@ test plant-high-halved {a bench e_high half the Liberty sum fails} -body {
 test plant-states-swapped {CLK energies of !DE&!SCE and DE&!SCE taken the other way round fail} -body {
     set path [altered swapped.lib {{"!DE&!SCE"} {"DE&!SCE"} {"DE&!SCE"} {"!DE&!SCE"}}]
     failed [energy_check::liberty_sum $path acf_case_1] 8.4 154.525
-} -result {e_low e_high}
+} -result {e_low e_high e_low_data}
+
+test plant-data-halved {a bench whose D toggles on every other cycle, halving D's share, fails} -body {
+    failed $sum 8.4 154.525 14.025
+} -result e_low_data
+
+test plant-data-doubled {a bench that counts D's share twice fails} -body {
+    failed $sum 8.4 154.525 30.9
+} -result e_low_data
+
+test plant-data-states-swapped {D energies of !SCE&DE and !SCE&!DE taken the other way round fail} -body {
+    set path [altered data_swapped.lib {{"!SCE&DE"} {"!SCE&!DE"} {"!SCE&!DE"} {"!SCE&DE"}}]
+    failed [energy_check::liberty_sum $path acf_case_1] 8.4 154.525
+} -result {e_high e_low_data}
 
 test plant-load-twice {a load counted on both edges fails} -body {
     failed $sum 8.4 162.625
@@ -243,7 +278,7 @@ test plant-load-twice {a load counted on both edges fails} -body {
 test plant-pin-charge {a Liberty without the CLK pin charge fails} -body {
     set path [altered no_charge.lib {"rise_capacitance : 0.002500" "rise_capacitance : 0.000000"}]
     failed [energy_check::liberty_sum $path acf_case_1] 8.4 154.525
-} -result {e_low e_high}
+} -result {e_low e_high e_low_data}
 
 # ----------------------------------------------------------------------------
 # Two corners
@@ -254,21 +289,21 @@ set corners [values corners.csv [list {*}[rows case_a 8.4 154.525] {*}[rows case
 
 test corners-failing-second {a failing corner after a passing one is counted once} -body {
     energy_check::main $corners acf_case_1 [list $liberty $case_b]
-} -match glob -result 1 -output "PASS e_low  case_a:*\nPASS e_high case_a:*\nPASS e_low  case_b:*\nFAIL e_high case_b:*\nenergy_check acf_case_1: 4 figures, 1 failed\n"
+} -match glob -result 1 -output "PASS e_low      case_a:*\nPASS e_high     case_a:*\nPASS e_low_data case_a:*\nPASS e_low      case_b:*\nFAIL e_high     case_b:*\nPASS e_low_data case_b:*\nenergy_check acf_case_1: 6 figures, 1 failed\n"
 
 test corners-failing-first {a failing corner before a passing one is counted once} -body {
     energy_check::main $corners acf_case_1 [list $case_b $liberty]
-} -match glob -result 1 -output "PASS e_low  case_b:*\nFAIL e_high case_b:*\nPASS e_low  case_a:*\nPASS e_high case_a:*\nenergy_check acf_case_1: 4 figures, 1 failed\n"
+} -match glob -result 1 -output "PASS e_low      case_b:*\nFAIL e_high     case_b:*\nPASS e_low_data case_b:*\nPASS e_low      case_a:*\nPASS e_high     case_a:*\nPASS e_low_data case_a:*\nenergy_check acf_case_1: 6 figures, 1 failed\n"
 
 test corners-other-failing {the other corner failing is counted once too} -body {
     set path [values corners_other.csv [list {*}[rows case_a 7.0 154.525] {*}[rows case_b 8.4 154.525]]]
     energy_check::main $path acf_case_1 [list $case_b $liberty]
-} -match glob -result 1 -output "PASS e_low  case_b:*\nPASS e_high case_b:*\nFAIL e_low  case_a:*\nPASS e_high case_a:*\nenergy_check acf_case_1: 4 figures, 1 failed\n"
+} -match glob -result 1 -output "PASS e_low      case_b:*\nPASS e_high     case_b:*\nPASS e_low_data case_b:*\nFAIL e_low      case_a:*\nPASS e_high     case_a:*\nPASS e_low_data case_a:*\nenergy_check acf_case_1: 6 figures, 1 failed\n"
 
 test corners-missing-row {a corner without the cell's row fails} -body {
     energy_check::main $good acf_case_1 [list $liberty $case_b]
 } -returnCodes error -match glob -result "*good.csv holds no e_low_acf_case_1 at case_b" \
-  -output "PASS e_low  case_a:*\nPASS e_high case_a:*\n"
+  -output "PASS e_low      case_a:*\nPASS e_high     case_a:*\nPASS e_low_data case_a:*\n"
 
 # ----------------------------------------------------------------------------
 # Bench figures
@@ -277,7 +312,7 @@ test corners-missing-row {a corner without the cell's row fails} -body {
 test values-read {the cell's figures are read with the others, by row and corner} -body {
     set figures [values::read_file $good]
     list [dict get $figures e_low_acf_case_1,case_a] [dict get $figures e_high_acf_case_1,case_a] [dict size $figures]
-} -result {8.4 154.525 4}
+} -result {8.4 154.525 5}
 
 test values-missing {a missing values file fails} -body {
     energy_check::main [file join $scratch nosuch.csv] acf_case_1 [list $liberty]
@@ -335,6 +370,11 @@ test liberty-none {a call without a Liberty fails} -body {
 test liberty-other-cell {a cell that the Liberty lacks fails} -body {
     energy_check::liberty_sum $liberty acf_other_1
 } -returnCodes error -result {library "acf__case_a" has no cell "acf_other_1"}
+
+test liberty-no-data-entry {a D without an entry for !SCE&!DE fails} -body {
+    set path [altered no_data_entry.lib {{"!SCE&!DE"} {"SCE&!DE"}}]
+    energy_check::liberty_sum $path acf_case_1
+} -returnCodes error -match glob -result {pin ("D") at line * has 0 internal_power groups for !SCE&!DE where one was expected}
 
 test liberty-no-state {no CLK entry for !DE&!SCE fails} -body {
     set path [altered no_state.lib {{"!DE&!SCE"} {"!DE&SCE"}}]
@@ -414,13 +454,13 @@ test liberty-garbled {a supply that is no number fails} -body {
 test command-pass {figures within their limits exit 0} -body {
     lassign [run_tcl [list $driver $good acf_case_1 $liberty]] status output
     list $status [lindex [split $output \n] end]
-} -result {0 {energy_check acf_case_1: 2 figures, 0 failed}}
+} -result {0 {energy_check acf_case_1: 3 figures, 0 failed}}
 
 test command-fail {a failing figure exits 1} -body {
     set path [values load_twice.csv [rows case_a 8.4 162.625]]
     lassign [run_tcl [list $driver $path acf_case_1 $liberty]] status output
     list $status [regexp -all -line {^FAIL} $output] [lindex [split $output \n] end]
-} -result {1 1 {energy_check acf_case_1: 2 figures, 1 failed}}
+} -result {1 1 {energy_check acf_case_1: 3 figures, 1 failed}}
 
 test command-error {an input error exits 1} -body {
     run_tcl [list $driver [file join $scratch nosuch.csv] acf_case_1 $liberty]

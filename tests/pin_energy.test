@@ -208,36 +208,56 @@ test schedule-toggled {the toggled instance sees two rises and two falls in its 
 # ----------------------------------------------------------------------------
 
 test liberty-read {the first rise and fall values are read in fJ} -body {
-    set energies [pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_gated_1 SCD]
+    set energies [pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_gated_1 SCD SCE]
     list [format %.2f [dict get $energies rise]] [format %.2f [dict get $energies fall]]
 } -result {17.18 21.93}
 
 test liberty-missing {a missing Liberty fails} -body {
-    pin_energy::liberty_energy [file join $cases nosuch.lib] acf_sedff_gated_1 SCD
+    pin_energy::liberty_energy [file join $cases nosuch.lib] acf_sedff_gated_1 SCD SCE
 } -returnCodes error -result "the Liberty [file join $cases nosuch.lib] does not exist"
 
 test liberty-two-groups {a pin with two internal_power groups fails} -body {
-    pin_energy::liberty_energy [file join $cases two_groups.lib] acf_sedff_gated_1 SCD
-} -returnCodes error -match glob -result {*has 2 internal_power groups where one was expected}
+    pin_energy::liberty_energy [file join $cases two_groups.lib] acf_sedff_gated_1 SCD SCE
+} -returnCodes error -match glob -result {*has 2 internal_power groups when "SCE" where one was expected}
 
 test liberty-no-power {a pin without internal power fails} -body {
-    pin_energy::liberty_energy [file join $cases no_power.lib] acf_sedff_gated_1 SCD
-} -returnCodes error -match glob -result {*has 0 internal_power groups where one was expected}
+    pin_energy::liberty_energy [file join $cases no_power.lib] acf_sedff_gated_1 SCD SCE
+} -returnCodes error -match glob -result {*has 0 internal_power groups when "SCE" where one was expected}
+
+test liberty-when {of two groups, the one with the pin's when is read, in either order} -body {
+    set channel [open [file join $cases two_groups.lib] r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {first second} {SCE !SCE !SCE SCE} {
+        set copy [file join $scratch when_$first.lib]
+        set channel [open $copy w]
+        puts -nonewline $channel [regsub {when : "SCE";(.*)when : "SCE";} $text "when : \"$first\";\\1when : \"$second\";"]
+        close $channel
+        set energies [pin_energy::liberty_energy $copy acf_sedff_gated_1 SCD SCE]
+        lappend found [format %.2f [dict get $energies rise]]
+    }
+    set found
+} -result {17.18 5.00}
+
+test liberty-other-when {a pin whose groups all have another when fails} -body {
+    pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_gated_1 SCD !SCE
+} -returnCodes error -match glob -result {*has 0 internal_power groups when "!SCE" where one was expected}
 
 test liberty-other-slew {tables that start at another slew fail} -body {
-    pin_energy::liberty_energy [file join $cases other_slew.lib] acf_sedff_gated_1 SCD
+    pin_energy::liberty_energy [file join $cases other_slew.lib] acf_sedff_gated_1 SCD SCE
 } -returnCodes error -match glob -result {*starts at 0.023 ns where 0.01 ns was expected}
 
 test liberty-garbled {a value that is no number fails} -body {
-    pin_energy::liberty_energy [file join $cases garbled.lib] acf_sedff_gated_1 SCD
+    pin_energy::liberty_energy [file join $cases garbled.lib] acf_sedff_gated_1 SCD SCE
 } -returnCodes error -match glob -result {*0.0171x0*}
 
 test liberty-other-pin {a pin that the Liberty lacks fails} -body {
-    pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_gated_1 D
+    pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_gated_1 D SCE
 } -returnCodes error -match glob -result *
 
 test liberty-other-cell {a cell that the Liberty lacks fails} -body {
-    pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_recirc_1 SCD
+    pin_energy::liberty_energy [file join $cases good.lib] acf_sedff_recirc_1 SCD SCE
 } -returnCodes error -match glob -result *
 
 # ----------------------------------------------------------------------------
@@ -309,7 +329,7 @@ test plant-doubles {the fault doubles both power tables of SCD} -body {
     set copy [file join $scratch planted.lib]
     file copy -force [file join $cases good.lib] $copy
     lassign [run_tcl [list $planter $copy]] status output
-    set energies [pin_energy::liberty_energy $copy acf_sedff_gated_1 SCD]
+    set energies [pin_energy::liberty_energy $copy acf_sedff_gated_1 SCD SCE]
     list $status [format %.2f [dict get $energies rise]] [format %.2f [dict get $energies fall]]
 } -result {0 34.36 43.86}
 

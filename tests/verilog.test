@@ -303,6 +303,10 @@ proc writer_figures {} {
             dict set figures pins $slew $pin [dict create \
                 rise_capacitance 0.0018 fall_capacitance 0.0017 rise_energy 0.6 fall_energy 0.5]
         }
+        foreach pin [dict keys [dict get $description idle_states]] {
+            dict set figures idle $slew $pin [dict create \
+                rise_capacitance 0.0018 fall_capacitance 0.0017 rise_energy 0.3 fall_energy 0.2]
+        }
     }
     dict set figures leakage {{"!CLK&!D&!DE&!SCD&!SCE&!Q" 0.8} {"CLK&D&DE&SCD&SCE&Q" 1.1}}
 
@@ -345,6 +349,16 @@ test verilog-writer-read {the library that liberty.tcl writes is read} -body {
     list $pins [libread::attribute [libread::group $cell ff] next_state] \
         [llength [libread::groups [libread::group $cell test_cell] pin]]
 } -result {{CLK D DE SCD SCE Q} {(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)} 6}
+
+test verilog-writer-idle-entry {D carries an energy entry with the enable off beside the one with it on} -body {
+    set cell [libread::cell [libread::read_file [writer_library]] acf_sedff_recirc_1]
+    set found {}
+    foreach pin {D DE} {
+        set powers [libread::groups [libread::group $cell pin $pin] internal_power]
+        lappend found $pin [lmap power $powers {libread::attribute $power when}]
+    }
+    set found
+} -result {D {!SCE&DE !SCE&!DE} DE !SCE&D&!Q}
 
 test verilog-writer-model {the model of a liberty.tcl library holds the linear values} -body {
     lassign [generate [writer_library] acf_sedff_recirc_1 writer] status printed model

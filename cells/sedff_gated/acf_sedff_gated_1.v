@@ -23,12 +23,12 @@ module acf_sedff_gated_1 (
 
     specify
         (posedge CLK => (Q : D)) = (0.6834, 0.8031);
-        $setuphold(posedge CLK, D, 0.1386, 0.1317);
-        $setuphold(posedge CLK, DE, 0.5319, -0.2259);
-        $setuphold(posedge CLK, SCD, 0.1504, 0.1318);
-        $setuphold(posedge CLK, SCE, 0.5256, 0.1478);
-        $width(posedge CLK, 0.2314);
-        $width(negedge CLK, 0.5482);
+        $setuphold(posedge CLK, D, 0.1393, 0.1321);
+        $setuphold(posedge CLK, DE, 0.5322, -0.2251);
+        $setuphold(posedge CLK, SCD, 0.1513, 0.1328);
+        $setuphold(posedge CLK, SCE, 0.5268, 0.1483);
+        $width(posedge CLK, 0.2329);
+        $width(negedge CLK, 0.5486);
     endspecify
 
 endmodule

@@ -22,13 +22,13 @@ module acf_sedff_recirc_1 (
         Q <= (D&DE&~SCE) | (Q&~DE&~SCE) | (SCD&SCE);
 
     specify
-        (posedge CLK => (Q : D)) = (0.7192, 0.6371);
-        $setuphold(posedge CLK, D, 0.5944, -0.1782);
-        $setuphold(posedge CLK, DE, 0.5726, -0.1827);
-        $setuphold(posedge CLK, SCD, 0.2888, -0.0762);
-        $setuphold(posedge CLK, SCE, 0.3855, -0.0772);
-        $width(posedge CLK, 0.3833);
-        $width(negedge CLK, 0.5375);
+        (posedge CLK => (Q : D)) = (0.7191, 0.6371);
+        $setuphold(posedge CLK, D, 0.5957, -0.1777);
+        $setuphold(posedge CLK, DE, 0.5737, -0.1817);
+        $setuphold(posedge CLK, SCD, 0.2890, -0.0760);
+        $setuphold(posedge CLK, SCE, 0.3863, -0.0767);
+        $width(posedge CLK, 0.3837);
+        $width(negedge CLK, 0.5387);
     endspecify
 
 endmodule

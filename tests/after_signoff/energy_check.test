@@ -104,7 +104,7 @@ proc failures {values_path libraries} {
         set sum [energy_check::liberty_sum $path $::cell]
         set figures [values::read_file $values_path]
         set bench [dict create]
-        foreach figure {e_low e_high} {
+        foreach figure $energy_check::figures {
             dict set bench $figure [values::figure $figures ${figure}_$::cell [dict get $sum corner] $values_path]
         }
         foreach line [energy_check::judge $bench $sum] {
@@ -144,10 +144,25 @@ test load-twice {e_high with the load counted on both edges} -body {
     failures [planted_values load_twice e_high load_twice] [clean_libraries]
 } -result {{e_high tt_025C_1v80} {e_high ss_100C_1v60}}
 
+# D's share of e_low_data halved, as by a bench whose D toggled on every
+# other cycle
+proc data_halved {value corner} {
+    set low [values::figure [values::read_file $::values] e_low_$::cell $corner $::values]
+    return [expr {$low + ($value - $low) / 2.0}]
+}
+
+test data-halved {e_low_data with D's share halved} -body {
+    failures [planted_values data_halved e_low_data data_halved] [clean_libraries]
+} -result {{e_low_data tt_025C_1v80} {e_low_data ss_100C_1v60}}
+
+test data-doubled {e_low_data of the bench doubled} -body {
+    failures [planted_values data_doubled e_low_data {scaled 2.0}] [clean_libraries]
+} -result {{e_low_data tt_025C_1v80} {e_low_data ss_100C_1v60}}
+
 test enable-swapped {the CLK entries of the two enable states swapped in the Liberty} -body {
     failures $values [planted_libraries enable_swapped {
         {when : "!DE&!SCE"} {when : "DE&!SCE"} {when : "DE&!SCE"} {when : "!DE&!SCE"}}]
-} -result {{e_low tt_025C_1v80} {e_high tt_025C_1v80} {e_low ss_100C_1v60} {e_high ss_100C_1v60}}
+} -result {{e_low tt_025C_1v80} {e_high tt_025C_1v80} {e_low_data tt_025C_1v80} {e_low ss_100C_1v60} {e_high ss_100C_1v60} {e_low_data ss_100C_1v60}}
 
 test pin-charge-dropped {the CLK pin charge left out of the Liberty} -body {
     set paths {}
@@ -157,7 +172,7 @@ test pin-charge-dropped {the CLK pin charge left out of the Liberty} -body {
         lappend map "rise_capacitance : $capacitance;" "rise_capacitance : 0.000000;"
     }
     failures $values [planted_libraries pin_charge_dropped $map]
-} -result {{e_low tt_025C_1v80} {e_high tt_025C_1v80} {e_low ss_100C_1v60} {e_high ss_100C_1v60}}
+} -result {{e_low tt_025C_1v80} {e_high tt_025C_1v80} {e_low_data tt_025C_1v80} {e_low ss_100C_1v60} {e_high ss_100C_1v60} {e_low_data ss_100C_1v60}}
 
 # ----------------------------------------------------------------------------
 # Missing and garbled figures

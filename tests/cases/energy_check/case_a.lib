@@ -80,6 +80,17 @@ library ("acf__case_a") {
                 }
                 when : "!SCE&DE";
             }
+            internal_power () {
+                fall_power ("power_inputs_1") {
+                    index_1 ("0.010000, 0.070000, 0.150000, 0.500000");
+                    values ("0.013000, 0.012000, 0.011000, 0.010000");
+                }
+                rise_power ("power_inputs_1") {
+                    index_1 ("0.010000, 0.070000, 0.150000, 0.500000");
+                    values ("0.012000, 0.011000, 0.010000, 0.009000");
+                }
+                when : "!SCE&!DE";
+            }
             rise_capacitance : 0.001600;
         }
         pin ("DE") {

@@ -18,20 +18,24 @@ Built files go under build/ only. The committed LEF, Liberty (lib/) and Verilog 
 
 ## 3. Characterisation
 
-`make lib` characterises every cell at every corner on the netlist that `signoff extract` writes, with the PDK's combined models. A job is one cell at one corner, run by char/characterise.tcl in one single-threaded ngspice process that loads the models once and is then driven through a pipe, so `make -j` spreads the jobs over the cores. Each job writes its cell group, its wall time and transient count under build/char/CORNER/CELL/, and char/library.tcl joins the groups into build/lib/acf__CORNER.lib. `make verilog` then writes each cell's Verilog model with char/verilog.tcl, taking the specify delays from the tt_025C_1v80 Liberty.
+`make lib` characterises every cell at every corner on the netlist that `signoff extract` writes, with the PDK's combined models. A job is one cell at one corner, run by char/characterise.tcl on one core. It drives single-threaded ngspice processes through pipes, one for each stored bit of the constraint runs, each of which loads the models once, so `make -j` spreads the jobs over the cores. Each job writes its cell group, its transient count, wall time and CPU time (of tclsh and of ngspice) under build/char/CORNER/CELL/, with a record of every search in searches.txt, and char/library.tcl joins the groups into build/lib/acf__CORNER.lib. `make verilog` then writes each cell's Verilog model with char/verilog.tcl, taking the specify delays from the tt_025C_1v80 Liberty.
 
-Every constraint point starts from a seed taken from its neighbours in the grid, or from the last grid of the same kind. A ladder of runs from the seed finds two offsets 50 ps apart, one failing and one passing, and the search then bisects that bracket to 0.5 ps, straddling an estimate from the clock-to-Q push-out where it has one. A search that does not close in 12 runs, or a ladder that finds no bracket in 20, stops the job with the cell, corner, pin and point named.
+Every constraint point starts from a seed taken from its neighbours in the grid. Inside the grid three neighbours give the seed and the first bracket is 8 ps wide. Along the first row and column the steps come from the setup grid of the same pin and edge turned over (for a hold), or from the last grid of the same kind, and the first bracket is 50 ps wide. A ladder of runs from the seed finds the bracket, one end failing and one passing, and the search then bisects it, straddling an estimate from the clock-to-Q push-out where it has one, until it is no wider than 2 ps or a tenth of the limit, whichever is smaller, and never under 0.1 ps. The passing end is written. A search that does not close in 12 runs, or a ladder that finds no bracket in 20, stops the job with the cell, corner, pin and point named.
+
+A select pin (DE, SCE) has one case for each stored level, and every pin has one variant for each level of the pins that the logic ignores. At each point the variant that was worst at the last point is searched, every other one is run once at its answer, and a variant that fails there is searched in turn, so the greatest limit is kept. A run in which Q must switch ends 0.5 ns after the clock edge plus 1.10 times the settled clock-to-Q, where its push-out is decided. A run in which Q must hold keeps a 6 ns tail, because a late wrong bit, such as the gated cell's enable latch resolving slowly near its setup, shows only there.
+
+`make char-sidebyside` runs the characteriser of an older commit (OLD_CHAR, by default bc309bf) and the present one side by side on acf_sedff_gated_1 at ss_100C_1v60 and acf_sedff_recirc_1 at tt_025C_1v80. char/jobtime.tcl prints each job's transients and CPU time, and char/libdiff.tcl the largest change of every kind of Liberty value between the two.
 
 The table below gives what each part of the Liberty holds.
 
 | Part | Measurement |
 | --- | --- |
 | CLK to Q | delay at 50 %, slew from 20 % to 80 %, straight input ramps, 7 clock slews by 6 loads |
-| setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD, at 0.5 ps resolution; the worst over both stored levels of DE and SCE and over every level of the pins that the logic ignores |
+| setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD, to 2 ps or a tenth of the limit; the worst over both stored levels of DE and SCE and over every level of the pins that the logic ignores |
 | pulse width | the least CLK high and low widths by the same criterion |
 | capacitance | input charge over the swing at 0.053 ns slew, the greater of the clock states for CLK |
 | leakage | operating point of every input state and stored bit, every source counted, at ngspice's default gmin as signoff uses |
-| energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, and the extra energy of a clock edge that switches Q less the load's C V^2 |
+| energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, D also with the enable off ("!SCE&!DE"), and the extra energy of a clock edge that switches Q less the load's C V^2 |
 
 The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitch`, which runs bench/glitch.tcl on the cell's sign-off netlist at each corner. DE and SCE change while CLK is high, at six offsets after the rising edge and in every order, and the gated clock must neither lose nor gain a pulse. The latched enable must also settle, after CLK falls, within the least CLK low width that the cell's Liberty gives at that corner, and it must lie within 10 % of VDD of its rail before every rising edge of CLK. The planted faults gate_latch_inverted, gate_latch_bypassed and high_keeper_always_on must each fail the test. The cell's datasheet, doc/acf_sedff_gated_1.rst, gives the results.
 
@@ -55,9 +59,9 @@ The router was given two rules while acf_sedff_gated_1 was drawn: a pin's pad is
 
 ## 6. Sign-off
 
-The project needs `signoff`, which is installed on the machine (`signoff help` describes it). `make signoff` runs `signoff run signoff/acf.toml` on the views just built and then prints signoff/pending. `make test` also runs the tt_025C_1v80 job of acf_sedff_recirc_1 a second time beside the library, and a unit test requires the two cell groups to be equal. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on signoff/pending.
+The project needs `signoff`, which is installed on the machine (`signoff help` describes it). `make signoff` runs `signoff run signoff/acf.toml` on the views just built and then prints signoff/pending. A unit test runs a sample of the tt_025C_1v80 job of acf_sedff_recirc_1 (one clock-to-Q run, one clock energy run and two searches) twice, in fresh ngspice processes, and requires the same figures to the last digit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on signoff/pending.
 
-The energy bench, bench/energy.sp, is a [[bench]] of signoff/acf.toml, so signoff runs it at both corners on the extracted netlists of the acf cells and of the kit's sdfxtp_1, edfxtp_1 and sedfxtp_1, and judges the specification's energy rows on what it prints. Every figure has its own instance with its own supply and CLK source, under the conditions of the study: 150 ps ramps, a 20 ns period, 5 fF on Q, and 8 cycles measured after 2. A figure is the energy from VPWR and VPB plus VDD times the charge that the CLK source gives from each rising edge to the next falling one, per cycle. The deck reads Q after every measured edge and stops with an error, printing nothing, if a cell did not toggle or hold as its figure requires. After `make signoff`, `make bench-time` prints each corner's run time, and `make energy-check` compares e_low and e_high of acf_sedff_gated_1 with the sum of its Liberty energies for one cycle (bench/energy_check.tcl), within 15 % for e_low and 2.5 % for e_high. It then runs tests/after_signoff/, which plants errors in copies of that run's own figures and Liberty and requires the cross-check to fail on each, and runs signoff's assembled deck once more with tests/faults/energy_data_equals_q.patch applied, which must stop with no figure. `make compare` prints the comparison of doc/study.rst from the same run (bench/compare.tcl): the bench's energies beside clock-to-Q, setup, hold, leakage and area from each cell's Liberty, the kit's own for its cells, and draws the chart build/compare/study.svg.
+The energy bench, bench/energy.sp, is a [[bench]] of signoff/acf.toml, so signoff runs it at both corners on the extracted netlists of the acf cells and of the kit's sdfxtp_1, edfxtp_1 and sedfxtp_1, and judges the specification's energy rows on what it prints. Every figure has its own instance with its own supply and CLK source, under the conditions of the study: 150 ps ramps, a 20 ns period, 5 fF on Q, and 8 cycles measured after 2. A figure is the energy from VPWR and VPB plus VDD times the charge that the CLK source gives from each rising edge to the next falling one, per cycle. The deck reads Q after every measured edge and stops with an error, printing nothing, if a cell did not toggle or hold as its figure requires. After `make signoff`, `make bench-time` prints each corner's run time, and `make energy-check` compares e_low, e_high and e_low_data of every drawn cell with the sum of its Liberty energies for one cycle (bench/energy_check.tcl), within 15 % for e_low and e_low_data and 2.5 % for e_high. e_low_data is taken as e_low plus the mean D energy of the entry when "!SCE&!DE". It then runs tests/after_signoff/, which plants errors in copies of that run's own figures and Liberty of acf_sedff_gated_1 and requires the cross-check to fail on each, and runs signoff's assembled deck once more with tests/faults/energy_data_equals_q.patch applied, which must stop with no figure. `make compare` prints the comparison of doc/study.rst from the same run (bench/compare.tcl): the bench's energies beside clock-to-Q, setup, hold, leakage and area from each cell's Liberty, the kit's own for its cells, and draws the chart build/compare/study.svg.
 
 ## 7. Tools
 
