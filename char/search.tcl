@@ -197,7 +197,7 @@ proc search::evaluate {evaluate label x} {
 # seed further off is walked in steps that double up to 400 ps, and the last
 # step is then halved down to the width, so that a poor prediction never
 # uses up the search's own steps. Returns {fail_offset fail_result
-# pass_offset pass_result}.
+# pass_offset pass_result runs}, where runs counts the ladder's runs.
 proc search::bracket {evaluate seed label {width ""}} {
     variable bracket
     variable ladder_limit

@@ -281,7 +281,10 @@ of a fifth of the kit's e_low with a ratio of 0.139. The CLK capacitance of
 the Liberty (Section 5) is that of the enabled state, so a sum of Liberty
 energies puts an ignored clock 15 % above the bench (Design Review,
 Section 7, finding C3). e_high is 29 % above the kit's, so its goal of at
-most the kit's e_high is not met.
+most the kit's e_high is not met. From step 5a the Liberty also gives D an
+entry with the enable off (when "!SCE&!DE"), because the master follows D
+while the clock is gated. In CI on commit fd71c99 e_low plus that entry's
+mean came within 3.5 % of e_low_data at both corners.
 
 9. Open Items
 =============

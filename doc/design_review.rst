@@ -66,7 +66,7 @@ tests and runs in the table are planned.
        acf_sedff_recirc_1 took 350 s (tt_025C_1v80, 2626 transients) and
        369 s (ss_100C_1v60, 2671 transients), about twice the 3
        core-minutes budgeted, and the review after step 4 set new methods
-       and a budget for each kind of job (finding 20). Section 9 below
+       and a budget for each kind of job (finding 20). Section 10 below
        recounts the time budget from CI after step 5a.
    * - 2
      - The e_high cross-check added only the CLK to Q arc and the load's
@@ -502,3 +502,238 @@ energy bench in step 5 found C3.
      - make energy-check in every CI run (bench/energy_check.tcl). Its
        planted errors in tests/after_signoff/energy_check.test include the
        CLK pin charge left out.
+
+8. Review After Step 4
+======================
+
+The review after step 4 measured three things that changed the plan: a
+characterisation job took 7 to 10 core-minutes against the 3 budgeted, two
+cells lay 8 and 10 sites over their area goals, and the gated cell's local
+clock buffer rebuilt the two phases of its gate. The changed plan was given,
+with the requirements, to one reviewer who had no part in it, and the five
+findings below were accepted (Design Review of the Release One
+Architecture, Section 4). Step 5a covers 20 to 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The step-4 jobs averaged 525 s and the slowest took 629 s. With the
+       new methods estimated at 1.5 times cheaper, and the stored-level
+       rule saving at most 30 % more, a job would take 3.9 minutes on
+       average and 4.7 at the slowest, and the 2-core total of Section 12
+       came to 52 to 56 minutes, past the 50-minute stop.
+     - high
+     - The budget is set for each kind of job (a drive-1 scan cell at 4
+       core-minutes), the stored level that was worse at the neighbouring
+       point is searched first, and Section 12 counts serial steps at full
+       length (Sections 5 and 12).
+     - Step 5a. make char-sidebyside and CI's job times (Sections 9 and
+       10). The mean is 5.0 core-minutes a job side by side and 6.3 in CI
+       against the 4 budgeted, so the budget row stays on the pending
+       list.
+   * - 21
+     - A 2 ps resolution writes a true 3 ps hold as up to 4.8 ps, and
+       signoff's probe 30 % short of it, at 3.36 ps, still passes.
+     - medium
+     - The resolution is 2 ps or a tenth of the limit, whichever is
+       smaller, never under 0.1 ps, and the search writes the passing end
+       (Section 5).
+     - From step 5a. The test search-three-ps searches a 3 ps boundary from
+       three seeds and requires at most 4.2 ps and a failing probe 30 %
+       short. resolution-large, resolution-tenth and resolution-finest try
+       each side of the rule, and signoff's arcs check probes every
+       constraint.
+   * - 22
+     - e_low_data and e_hold had no second estimate. A deck whose D toggles
+       on every other cycle halves the D share of e_low_data, and the
+       Liberty could not show it, because D's energy was taken with DE
+       high.
+     - medium
+     - D gets a Liberty entry when "!SCE&!DE", and e_low_data is compared
+       with e_low plus that entry within 15 %. e_hold is compared with the
+       counter model in hold (Sections 5 and 11).
+     - From step 5a for e_low_data. make energy-check on every drawn cell
+       at both corners, and the planted errors plant-data-halved,
+       plant-data-doubled and plant-data-states-swapped
+       (tests/energy_check.test) and data-halved and data-doubled on the
+       run's own figures (tests/after_signoff/energy_check.test). Planned
+       for step 7: e_hold.
+   * - 23
+     - The plan had the drawing aid set every gap, so that a cell's width
+       would be found by the tool, where the customer asks for cells drawn
+       by hand.
+     - medium
+     - The designer chooses the column order, pairing, contact heights and
+       gap widths in each cell's column list, and the aid reports each
+       gap's slack against its rule minimum (Section 3).
+     - Planned for step 5b, with the aid's report in its closing note.
+   * - 24
+     - Redrawing acf_sedff_recirc_1 and acf_sedff_gated_1 stops their
+       label-swap, contact and design-swap patches from applying, so
+       signoff cannot run those faults and CI fails.
+     - low
+     - Steps 5b and 5c remake each fault patch of the redrawn cell and see
+       it fail (Section 14).
+     - Planned for steps 5b and 5c, with signoff's faults check on every CI
+       run.
+
+9. Characteriser After Step 5a
+==============================
+
+Step 5a rewrote the constraint searches of char/ by the methods of the
+release-one architecture, Section 5. A search stops at 2 ps or a tenth of
+the limit and writes the passing end. Each stored bit has its own ngspice
+process, so that the variants of a select pin (a case for each stored level)
+are visited at every grid point without reloading the circuit. The variant
+that was worst at the last point is searched, and every other variant is run
+once at its answer and searched only where it fails there. A run in which Q
+must switch ends 0.5 ns after the clock edge plus 1.10 times the settled
+clock-to-Q. Three savings beyond Section 5 came from profiling the jobs.
+Points inside a grid, whose seed from three neighbours was within 3 ps four
+times in five, start from an 8 ps bracket instead of 50 ps. A hold grid
+takes its first row and column from the setup grid of the same pin and edge
+turned over, since a hold moves against the setup by about as much. The
+other loads of a slew reuse the held-edge references of the first load's
+clock-to-Q run and simulate only the edges that switch Q.
+
+One method of Section 5 was not built. ngspice 45 solves the operating point
+at the start of every transient and has no command that keeps it for the
+next one short of reloading the circuit, which takes about 0.33 s against
+the 26 ms of the operating point itself. Holding the storage nodes with .ic
+instead of .nodeset cut the operating point from 57 to 35 iterations in a
+trial at ss_100C_1v60, but the transient then took 59 more, so nothing was
+gained.
+
+``make char-sidebyside`` ran the characteriser of commit bc309bf and that of
+commit fd71c99 at the same time on the 8-core machine, four jobs at once.
+It ran from the working tree just before fd71c99 was made, with char/ as
+committed there. The table below gives what char/jobtime.tcl printed for
+each job. The new jobs also report their ngspice time from their own
+processes, and it agreed with jobtime's reading of the waited children to
+the tenth of a second (339.9 s and 250.6 s).
+
++----------------------------------+---------------+------------+------------+--------------+-----------+
+| Job                              | Characteriser | Transients | tclsh (s)  | ngspice (s)  | Total     |
+|                                  |               |            |            |              | (core-min)|
++==================================+===============+============+============+==============+===========+
+| acf_sedff_gated_1, ss_100C_1v60  | bc309bf       | 2,850      | 14.2       | 662.2        | 11.3      |
++----------------------------------+---------------+------------+------------+--------------+-----------+
+| acf_sedff_gated_1, ss_100C_1v60  | fd71c99       | 1,575      | 8.0        | 339.9        | 5.8       |
++----------------------------------+---------------+------------+------------+--------------+-----------+
+| acf_sedff_recirc_1, tt_025C_1v80 | bc309bf       | 2,680      | 8.2        | 520.3        | 8.8       |
++----------------------------------+---------------+------------+------------+--------------+-----------+
+| acf_sedff_recirc_1, tt_025C_1v80 | fd71c99       | 1,568      | 5.0        | 250.6        | 4.3       |
++----------------------------------+---------------+------------+------------+--------------+-----------+
+
+The new characteriser takes about half the CPU time, a mean of 5.0
+core-minutes a job against 10.0, which is short of the 4 core-minutes that
+Section 12 budgets for a drive-1 scan cell. The budget row on the pending
+list keeps these figures. In the committed jobs about 90 searches a job
+start from the 50 ps bracket and take 8.3 to 8.8 runs each, about half of
+the job's transients, because the seeds of the first row and column miss
+by 33 to 52 ps at the median. The 64 searches inside the grids take 4.4 to
+4.7 runs each.
+
+char/libdiff.tcl gave the largest change of each kind of Liberty value
+between the two runs, as in the table below.
+
++-------------+---------------------------+----------------------------+--------------------+
+| Kind        | gated_1, ss_100C_1v60     | recirc_1, tt_025C_1v80     | Limit              |
++=============+===========================+============================+====================+
+| delay       | 0.029 %                   | 0.033 %                    | 1 %                |
++-------------+---------------------------+----------------------------+--------------------+
+| slew        | 0.452 %                   | 0.329 %                    | 1 %                |
++-------------+---------------------------+----------------------------+--------------------+
+| energy      | 0.188 %                   | 0.149 %                    | 1 %                |
++-------------+---------------------------+----------------------------+--------------------+
+| capacitance | 0                         | 0                          | 1 %                |
++-------------+---------------------------+----------------------------+--------------------+
+| leakage     | 0                         | 0                          | 1 %                |
++-------------+---------------------------+----------------------------+--------------------+
+| constraint  | 1.94 ps                   | 2.13 ps                    | 2 ps or 1 %        |
++-------------+---------------------------+----------------------------+--------------------+
+| pulse width | 1.77 ps                   | 1.59 ps                    | 2 ps or 1 %        |
++-------------+---------------------------+----------------------------+--------------------+
+
+The delays, slews and energies move only where the clock-to-Q runs of the
+other loads now take the first load's references. Between the committed
+Liberty of bc309bf and that of fd71c99, one constraint of each cell lies
+past its limit, both at tt_025C_1v80. The hold of SCE rising of
+acf_sedff_recirc_1 at tt_025C_1v80 moved from -97.32 ps to -95.19 ps at
+one grid point, 2.13 ps where 2 ps is allowed, and the hold of D falling
+of acf_sedff_gated_1 at tt_025C_1v80 moved from 91.00 ps to 93.27 ps,
+2.27 ps. The old search wrote the passing end of a 0.5 ps bracket and the
+new one that of a bracket up to 2 ps wide, and a limit moves by about 2 ps
+with the order of the probes, so a change a little over 2 ps is within what
+Section 5 allows but not within the limit set for this comparison. Both are
+holds, which signoff's arcs check probes like every other constraint.
+
+In CI on commit fd71c99 signoff's arcs check simulated one energy entry of
+each pin. For D of acf_sedff_recirc_1 it took the new entry with the enable
+off (0.054 fJ against 0.045 fJ in its runs at tt_025C_1v80) and for D of
+acf_sedff_gated_1 the entry with DE high. ``make pin-energy`` checks every
+data pin's entry with the pin driving the input stage, and ``make
+energy-check`` the sum that holds the gated cell's entry with the enable off.
+
+10. Time Budget at Step 5a
+==========================
+
+The table below recounts ACF Library Architecture, Release One, Section 12,
+from CI on commit fd71c99, which ran on the 8-core machine in 1,082 s and
+ended green. Each characterisation job printed its CPU time, and signoff's
+report gives each check's time but not how many cores it used, so its rows
+hold the sum of those times. The glitch test prints no time and is not
+counted. Release one's characterisation is scaled from the four drive-1 jobs
+by the ratios of the budget (a drive-2 job at 2.5 of 4, acf_edff_1 at 2 and
+acf_dff_1 at 1).
+
++----------------------------------+-------------------+------------------------------------+
+| Step                             | Budget (core-min) | Measured at step 5a (core-min)     |
++==================================+===================+====================================+
+| tool check and installs          | 2                 | 0                                  |
++----------------------------------+-------------------+------------------------------------+
+| views and extraction             | 1                 | under 1                            |
++----------------------------------+-------------------+------------------------------------+
+| unit tests, with a sample of one | 5                 | 2.3 for the suites (136 s, the     |
+| job run twice                    |                   | sample included) and 1.2 for make  |
+|                                  |                   | pin-energy                         |
++----------------------------------+-------------------+------------------------------------+
+| characterisation                 | 45                | 25.2 for the 4 drive-1 jobs        |
+|                                  |                   | (323 s to 426 s each, 1,565 to     |
+|                                  |                   | 1,582 transients), so about 71 for |
+|                                  |                   | the 16 jobs of release one         |
++----------------------------------+-------------------+------------------------------------+
+| block, place and route           | 5                 | 6.9 (206 s on 2 cores)             |
++----------------------------------+-------------------+------------------------------------+
+| signoff drawn and model checks,  | 14                | 4.0, the sum of the checks' times  |
+| abutment, routed block           |                   |                                    |
++----------------------------------+-------------------+------------------------------------+
+| cell benches                     | 7                 | 5.2 for the energy bench (159 s    |
+|                                  |                   | and 154 s on one core each), and   |
+|                                  |                   | about 1.5 after signoff, for the   |
+|                                  |                   | planted deck and make compare      |
++----------------------------------+-------------------+------------------------------------+
+| counter benches at tt            | 10                | not built                          |
++----------------------------------+-------------------+------------------------------------+
+| faults                           | 6                 | 1.2, the check's time for          |
+|                                  |                   | 12 plantings                       |
++----------------------------------+-------------------+------------------------------------+
+
+The parts measured today come to about 48 core-minutes. Counted for release
+one, with characterisation at about 71 and the counter benches at their
+budgeted 10, the table comes to about 104 core-minutes, or 2 + 102 / 2 =
+53 minutes on 2 cores, past the 50 at which the work goes back to the
+architects. The jobs of CI took 22 % to 26 % more CPU time than the same
+jobs side by side (Section 9), where four jobs shared the machine without
+the flow, and the flow itself took 206 s against 146 s at step 5. Counted
+with the side-by-side mean of 5.0 core-minutes a job, the characterisation
+of release one would take about 56 core-minutes and the table about
+45 minutes on 2 cores. The budget row on the pending list keeps both
+counts.

@@ -248,16 +248,26 @@ deck. Each must fail, and each did in the same run.
 +-----------------------------------+------------------------------------+------------------------+
 
 The third estimate that ACF Library Architecture, Release One, Section 11,
-names, e_low_data against e_low plus the D entry when "!SCE&!DE", needs
-that entry, which the characteriser writes from step 5a. Until then it
-stands on the pending list.
+names, e_low_data against e_low plus the mean of the D entry when
+"!SCE&!DE", is made from step 5a, when the characteriser first wrote that
+entry. In CI on commit fd71c99, ``make energy-check`` ran all three
+comparisons on both drawn cells. For acf_sedff_gated_1 e_low_data was 32.06
+fJ against a sum of 33.22 fJ at tt_025C_1v80 (D's entry 23.80 fJ), -3.5 %,
+and 25.37 fJ against 26.23 fJ at ss_100C_1v60, -3.3 %. For
+acf_sedff_recirc_1, whose D drives only a mux leg that is off while DE is
+low, the entry is 0.00 fJ and e_low_data agrees within 0.2 %. A bench whose
+D toggled on every other cycle would halve D's share and put the gated
+cell's e_low_data about 40 % under the sum, and the planted errors
+data-halved and data-doubled in tests/after_signoff/energy_check.test failed
+at both corners in the same run.
 
 6. Time Budget
 ==============
 
 The release-one architecture counts CI in core-minutes (ACF Library
 Architecture, Release One, Section 12), so that it holds on 8 cores or 2.
-The table below recounts it from CI on commit ec3cda5, which ran on the
+Design Review, Section 10, recounts it after step 5a. The table below
+recounts it from CI on commit ec3cda5, which ran on the
 8-core machine in 1,275 s. signoff's report gives each check's time but not
 how many cores it used, so its rows hold the sum of those times. By the
 times of its log files the whole signoff run took about 231 s, and the
