@@ -590,16 +590,22 @@ proc char::settled {clock_slew stored} {
     return [dict get $measured delay]
 }
 
-proc char::constraint_search {case pin edge kind data_slew clock_slew seed settled {width ""}} {
+# The judgement of one case at an offset, as a command prefix that takes
+# the offset and returns {pass metric}
+proc char::evaluator {case pin edge kind data_slew clock_slew settled} {
     variable job
     lassign $case level stored side expected toggles
     set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
     set expectation [dict create bit $expected toggles $toggles]
-    set vdd [dict get $job vdd]
-    set evaluate [list apply {{case pin edge kind data_slew clock_slew expectation reference vdd offset} {
+    return [list apply {{case pin edge kind data_slew clock_slew expectation reference vdd offset} {
         set measured [char::constraint_run $case $pin $edge $kind $offset $data_slew $clock_slew $reference]
         return [search::judge $measured $expectation $reference $vdd]
-    }} $case $pin $edge $kind $data_slew $clock_slew $expectation $reference $vdd]
+    }} $case $pin $edge $kind $data_slew $clock_slew $expectation $reference [dict get $job vdd]]
+}
+
+proc char::constraint_search {case pin edge kind data_slew clock_slew seed settled {width ""}} {
+    lassign $case level stored side
+    set evaluate [evaluator $case $pin $edge $kind $data_slew $clock_slew $settled]
     set label "$kind of $pin $edge storing $level with [join [lmap {name value} $side {string cat $name=$value}] { }] at data slew $data_slew ns and clock slew $clock_slew ns"
     return [find $evaluate $seed $label $width]
 }
@@ -745,13 +751,7 @@ proc char::worst_variant {variants pin edge kind data_slew clock_slew seed settl
 }
 
 proc char::passes {variant pin edge kind offset data_slew clock_slew settled} {
-    variable job
-    lassign $variant level stored side expected toggles
-    set reference [expr {$toggles ? [dict get $settled [expr {$expected ? "rise" : "fall"}]] : 1.0}]
-    set measured [constraint_run $variant $pin $edge $kind $offset $data_slew $clock_slew \
-        [expr {$toggles ? $reference : ""}]]
-    set expectation [dict create bit $expected toggles $toggles]
-    return [lindex [search::judge $measured $expectation $reference [dict get $job vdd]] 0]
+    return [lindex [{*}[evaluator $variant $pin $edge $kind $data_slew $clock_slew $settled] $offset] 0]
 }
 
 # Returns {clock_slew data_slew} -> offset, the greatest over the variants.

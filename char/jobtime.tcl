@@ -26,7 +26,6 @@ proc jobtime::transients {folder} {
 }
 
 proc jobtime::main {char cell corner netlist lef folder} {
-    variable here
     set characteriser [file join $char characterise.tcl]
     if {![file isfile $characteriser]} {
         error "no characteriser at $characteriser"
@@ -35,9 +34,6 @@ proc jobtime::main {char cell corner netlist lef folder} {
     uplevel #0 [list source $characteriser]
     char::main $cell $corner $netlist $lef $folder
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    # Sourcing the other characteriser replaced this file's procedures
-    source [file join $here ngspice.tcl]
     lassign [ngspice::stat_times /proc/self/stat] own children
     return [format "jobtime: %s %s %d transients %.1f s, CPU %.1f s tclsh %.1f s ngspice" \
         $cell $corner [transients $folder] $seconds $own $children]

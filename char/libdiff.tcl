@@ -20,10 +20,6 @@ namespace eval libdiff {
 # Values of a cell
 # ----------------------------------------------------------------------------
 
-proc libdiff::numbers {node text} {
-    return [libread::numbers $node $text]
-}
-
 # Every value of a table group, in file order
 proc libdiff::table_values {node} {
     set table [libread::table $node]
@@ -35,11 +31,11 @@ proc libdiff::table_values {node} {
 proc libdiff::values {cell} {
     set found [dict create]
     set area [libread::attribute $cell area]
-    dict set found area [list area [numbers $cell $area]]
+    dict set found area [list area [libread::numbers $cell $area]]
 
     foreach group [libread::groups $cell leakage_power] {
         set when [libread::attribute $group when ""]
-        add found "leakage when $when" leakage [numbers $group [libread::attribute $group value]]
+        add found "leakage when $when" leakage [libread::numbers $group [libread::attribute $group value]]
     }
 
     foreach pin [libread::groups $cell pin] {
@@ -47,7 +43,7 @@ proc libdiff::values {cell} {
         foreach attribute {capacitance rise_capacitance fall_capacitance} {
             set value [libread::attribute $pin $attribute ""]
             if {$value ne ""} {
-                add found "$name $attribute" capacitance [numbers $pin $value]
+                add found "$name $attribute" capacitance [libread::numbers $pin $value]
             }
         }
         foreach power [libread::groups $pin internal_power] {
