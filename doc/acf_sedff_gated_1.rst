@@ -106,7 +106,7 @@ given in Section 5.
 =========
 
 The cell is 46 sites wide (21.16 um by 2.72 um, 57.555 um\ :sup:`2`),
-against 37 sites for acf_sedff_recirc_1. The specification's area goal is
+against 30 sites for acf_sedff_recirc_1. The specification's area goal is
 36 sites, and the cell stands on the pending list against it.
 Its 54 devices stand in 27 columns in six diffusion islands, in the order:
 the NAND's clocked pair with the enb inverter, the latch with the NAND's

@@ -573,7 +573,12 @@ Architecture, Section 4). Step 5a covers 20 to 22.
      - The designer chooses the column order, pairing, contact heights and
        gap widths in each cell's column list, and the aid reports each
        gap's slack against its rule minimum (Section 3).
-     - Planned for step 5b, with the aid's report in its closing note.
+     - Step 5b: magic/draw/gaps.py reports every gap's rule minimum and
+       slack, negotiate.py repeats the report after routing with the
+       nets over each gap, and tests/draw.test checks a gap at zero
+       slack, one with 50 nm to give back and one 5 nm under its
+       minimum. The column list of acf_sedff_recirc_1 sets every gap by
+       hand.
    * - 24
      - Redrawing acf_sedff_recirc_1 and acf_sedff_gated_1 stops their
        label-swap, contact and design-swap patches from applying, so

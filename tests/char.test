@@ -425,10 +425,10 @@ test level-between-rails {Q left between the rails fails the job} -body {
 # Liberty output
 # ----------------------------------------------------------------------------
 
-# 37 sites of 0.46 um make 17.02 um, and 17.02 um x 2.72 um = 46.2944 um2.
+# 30 sites of 0.46 um make 13.8 um, and 13.8 um x 2.72 um = 37.536 um2.
 test area-by-hand {the area of acf_sedff_recirc_1 from its LEF width} -body {
     format %.4f [liberty::lef_area [file join $root cells sedff_recirc acf_sedff_recirc_1.lef] acf_sedff_recirc_1]
-} -result 46.2944
+} -result 37.5360
 
 test area-missing-lef {a missing LEF is an error} -body {
     liberty::lef_area [file join $scratch none.lef] acf_sedff_recirc_1

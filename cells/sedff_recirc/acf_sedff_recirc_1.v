@@ -22,13 +22,13 @@ module acf_sedff_recirc_1 (
         Q <= (D&DE&~SCE) | (Q&~DE&~SCE) | (SCD&SCE);
 
     specify
-        (posedge CLK => (Q : D)) = (0.7191, 0.6371);
-        $setuphold(posedge CLK, D, 0.5957, -0.1777);
-        $setuphold(posedge CLK, DE, 0.5737, -0.1817);
-        $setuphold(posedge CLK, SCD, 0.2890, -0.0760);
-        $setuphold(posedge CLK, SCE, 0.3863, -0.0767);
-        $width(posedge CLK, 0.3837);
-        $width(negedge CLK, 0.5387);
+        (posedge CLK => (Q : D)) = (0.5841, 0.5409);
+        $setuphold(posedge CLK, D, 0.6510, -0.2386);
+        $setuphold(posedge CLK, DE, 0.6288, -0.2452);
+        $setuphold(posedge CLK, SCD, 0.3430, -0.1356);
+        $setuphold(posedge CLK, SCE, 0.4188, -0.1348);
+        $width(posedge CLK, 0.3003);
+        $width(negedge CLK, 0.4991);
     endspecify
 
 endmodule

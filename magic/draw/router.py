@@ -6,7 +6,7 @@ import numpy as np
 
 GRID_PITCH     = 10
 LAYERS         = ['locali', 'metal1']
-HALF_WIDTH     = {'locali': 85, 'metal1': 85}                # half width of a wire
+HALF_WIDTH     = {'locali': 85, 'metal1': 70}                # half width of a wire
 SPACING        = {'locali': 170, 'metal1': 140, 'viali': 190}  # spacing to other nets
 VIA_HALF_SIZE  = {'locali': (85, 85), 'metal1': (145, 115)}  # footprint of an mcon on each layer
 EDGE_CLEARANCE = {'locali': 85, 'metal1': 70}                # half spacing kept from the side edges

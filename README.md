@@ -47,15 +47,19 @@ The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitc
 
 ## 5. Layout
 
-Each cell's .mag under cells/ is the source of its layout, and no build step writes it. Each layout was drawn from a column list written by hand (magic/draw/CELL.py): the pairs of NMOS and PMOS devices, the width of every diffusion gap and the row of every poly contact. magic/draw/negotiate.py places those columns and wires li1 and met1 with a maze router, and magic/draw/paint.tcl paints the result in Magic and saves the .mag. A cell is redrawn with, for acf_sedff_gated_1:
+Each cell's .mag under cells/ is the source of its layout, and no build step writes it. Each layout was drawn from a column list written by hand (magic/draw/CELL.py): the pairs of NMOS and PMOS devices, the width of every diffusion gap, the height and sideways jog of every gate contact, the gaps that hold an li1 strap between their n and p contacts, and the met1 trunks that the designer gives the nets crossing a crowded stretch. magic/draw/place.py places those columns, magic/draw/negotiate.py wires li1 and met1 with a negotiated-congestion maze router, and magic/draw/paint.tcl paints the result in Magic and saves the .mag. acf_sedff_recirc_1 is redrawn with:
 
-    python3 magic/draw/negotiate.py magic/draw/acf_sedff_gated_1.py cells/sedff_gated/acf_sedff_gated_1.cdl build/acf_sedff_gated_1.paint 40
-    ACF_CELL=acf_sedff_gated_1 ACF_SHAPES=build/acf_sedff_gated_1.paint ACF_OUT=cells/sedff_gated/acf_sedff_gated_1 \
+    python3 magic/draw/negotiate.py magic/draw/acf_sedff_recirc_1.py cells/sedff_recirc/acf_sedff_recirc_1.cdl build/acf_sedff_recirc_1.paint 60 7
+    ACF_CELL=acf_sedff_recirc_1 ACF_SHAPES=build/acf_sedff_recirc_1.paint ACF_OUT=cells/sedff_recirc/acf_sedff_recirc_1 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/draw/paint.tcl
 
-Every signal pin has a met1 pad over its li1 contact, placed on a met1 track and reaching a met2 track, so that a block router can drop a via1 on it. magic/views.tcl also writes every mcon of the cell into its LEF as an obstruction, because a router that reaches a li1 pin with its own mcon must keep clear of the cell's. The drawing scripts need Python with NumPy. They are a drawing aid, not part of the build or of CI.
+The last two arguments are the most negotiation rounds and the seed of the net order, and the router gives the same wires for the same column list and seed. On acf_sedff_recirc_1 it closed in 28 rounds, in 2 min 40 s of one core on a loaded 8-core machine.
 
-The router was given two rules while acf_sedff_gated_1 was drawn: a pin's pad is part of its terminal, and every mcon keeps its 0.19 um spacing from other mcons, those of its own net included. acf_sedff_recirc_1 was drawn before these rules and has not been redrawn, so the commands above now route it differently from its committed .mag.
+The designer narrows each gap to what its rules and routes need. `python3 magic/draw/gaps.py COLUMNS CDL` prints, for every gap, its width, the rule minimum that its own shapes and those of its two columns set (poly.2 between gates and pads, licon.11 between a contact and a gate, li.3 between a strap or pad and another net's li1, licon.14 and poly.4 beside a wider device's diffusion), the rule that sets it, and the slack. negotiate.py prints the same report after routing, with the nets whose wires pass over each gap by layer, starred where a wire lies wholly inside the gap, as a strap or a wire down to a contact does. Gate contacts may stand at any height from 845 to 1445 nm (the bottom of the licon), where licon.14 holds to both diffusions and the npc that Magic grows merges with the full-width npc strip, and may jog 60 nm to either side, so that a pad leaves a gap that needs its room. Two neighbouring gates on one net can share one pad in the gap between them. Gap widths are multiples of 10 nm, and a contacted gap between two gates an odd multiple, because the router works on a 10 nm grid.
+
+Every signal pin has a met1 pad over its li1 contact, placed on a met1 track and reaching a met2 track, so that a block router can drop a via1 on it. magic/views.tcl also writes every mcon of the cell into its LEF as an obstruction, because a router that reaches a li1 pin with its own mcon must keep clear of the cell's. The drawing scripts need Python with NumPy. They are a drawing aid, not part of the build, and tests/draw.test checks the gap report on a two-input NAND in tests/cases/draw/.
+
+acf_sedff_gated_1 was drawn with an earlier state of the aid (fixed pad rows, a faster-growing congestion cost and no trunks), so its column list no longer routes to its committed .mag.
 
 ## 6. Sign-off
 
@@ -65,7 +69,7 @@ The energy bench, bench/energy.sp, is a [[bench]] of signoff/acf.toml, so signof
 
 ## 7. Tools
 
-CI runs .ci/run, which checks the tools below, installs tcllib from Debian when it is missing, and calls `make test`.
+CI runs .ci/run, which checks the tools below, installs tcllib and NumPy from Debian when they are missing, and calls `make test`.
 
 | Tool | Use |
 | --- | --- |
@@ -78,4 +82,5 @@ CI runs .ci/run, which checks the tools below, installs tcllib from Debian when 
 | klayout | DRC |
 | signoff | sign-off of the library |
 | tclsh with tcllib (tcltest, json) | tests and Tcl tools |
+| python3 with NumPy | drawing aid in magic/draw and its tests |
 | sky130A in $PDK_ROOT | process kit |
