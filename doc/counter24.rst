@@ -238,36 +238,36 @@ fail, and signoff runs both as faults: the carry into bit 13 taken from bit 11
 8. Routed Block
 ===============
 
-The figures below are those of the flow run of ``make block`` on
-2026-12-20, with acf_sedff_gated_1 in bits 2, 8, 14 and 20 and
-acf_sedff_recirc_1 in the other twenty bit positions, read from the
-flow's final report (6_report.json) and routing log. The timing is the flow's
-own analysis at tt_025C_1v80 with the acf Liberty and the parasitics that
-OpenRCX extracted from the routed block, not a sign-off. The same run took
-132 s of wall time on two cores.
+The figures below are those of the flow run of ``make block`` in CI on
+commit ba7d5b1, with acf_sedff_gated_1 in bits 2, 8, 14 and 20 and
+acf_sedff_recirc_1, redrawn at 30 sites in step 5b, in the other twenty bit
+positions, read from the flow's final report (6_report.json) and routing
+log. The timing is the flow's own analysis at tt_025C_1v80 with the acf
+Liberty and the parasitics that OpenRCX extracted from the routed block, not
+a sign-off. The same run took 92 s of wall time on two cores.
 
 +-------------------------------+----------------------------------------------+
 | Figure                        | Value                                        |
 +===============================+==============================================+
-| Cells placed                  | 195: 20 acf_sedff_recirc_1,                  |
+| Cells placed                  | 193: 20 acf_sedff_recirc_1,                  |
 |                               | 4 acf_sedff_gated_1, 7 kit flip-flops,       |
 |                               | 73 kit gates, 41 buffers and clock buffers,  |
-|                               | 50 tap cells                                 |
+|                               | 48 tap cells                                 |
 +-------------------------------+----------------------------------------------+
-| Fill and decap cells          | 337                                          |
+| Fill and decap cells          | 312                                          |
 +-------------------------------+----------------------------------------------+
-| Die area                      | 68.1 um x 68.1 um (4631 um\ :sup:`2`)        |
+| Die area                      | 64.7 um x 64.7 um (4180 um\ :sup:`2`)        |
 +-------------------------------+----------------------------------------------+
-| Cell area in the core         | 2220 um\ :sup:`2` of 4086 um\ :sup:`2`       |
+| Cell area in the core         | 2023 um\ :sup:`2` of 3716 um\ :sup:`2`       |
 +-------------------------------+----------------------------------------------+
-| Utilisation                   | 54.3 %                                       |
+| Utilisation                   | 54.4 %                                       |
 +-------------------------------+----------------------------------------------+
-| Worst setup slack at 20 ns    | 14.47 ns                                     |
+| Worst setup slack at 20 ns    | 14.48 ns                                     |
 +-------------------------------+----------------------------------------------+
 | Worst hold slack              | 0.33 ns                                      |
 +-------------------------------+----------------------------------------------+
-| Wire length                   | 2556 um (met1 1006, met2 1338, met3 192,     |
-|                               | met4 19)                                     |
+| Wire length                   | 2566 um (met1 1008, met2 1277, met3 255,     |
+|                               | met4 25)                                     |
 +-------------------------------+----------------------------------------------+
 | Macros                        | none (block/macros.tcl)                      |
 +-------------------------------+----------------------------------------------+

@@ -586,8 +586,10 @@ Architecture, Section 4). Step 5a covers 20 to 22.
      - low
      - Steps 5b and 5c remake each fault patch of the redrawn cell and see
        it fail (Section 14).
-     - Planned for steps 5b and 5c, with signoff's faults check on every CI
-       run.
+     - Step 5b remade the three patches of acf_sedff_recirc_1, and
+       signoff's faults check caught the two layout faults by lvs and the
+       design swap by logic in CI on commit ba7d5b1. Planned for step 5c
+       on acf_sedff_gated_1.
 
 9. Characteriser After Step 5a
 ==============================

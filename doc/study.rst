@@ -82,20 +82,20 @@ every figure 0.2 % to 0.5 % low in under a third of its time.
 ===================
 
 The table below gives the bench's figures in fJ, tt standing for tt_025C_1v80
-and ss for ss_100C_1v60, from CI on commit ec3cda5.
+and ss for ss_100C_1v60, from CI on commit ba7d5b1.
 
 +----------------------------+------------+-----------+----------------+------------+-----------+----------------+
 | Cell                       | e_high, tt | e_low, tt | e_low_data, tt | e_high, ss | e_low, ss | e_low_data, ss |
 +============================+============+===========+================+============+===========+================+
-| acf_sedff_recirc_1         | 125.28     | 56.71     | 56.69          | 99.85      | 44.96     | 44.96          |
+| acf_sedff_recirc_1         | 111.96     | 46.63     | 46.61          | 88.92      | 36.83     | 36.83          |
 +----------------------------+------------+-----------+----------------+------------+-----------+----------------+
-| acf_sedff_gated_1          | 155.81     | 8.17      | 32.06          | 123.91     | 6.30      | 25.37          |
+| acf_sedff_gated_1          | 155.84     | 8.21      | 32.11          | 123.94     | 6.30      | 25.37          |
 +----------------------------+------------+-----------+----------------+------------+-----------+----------------+
-| sky130_fd_sc_hd__sdfxtp_1  | 95.27      | 48.04     | -              | 75.64      | 38.11     | -              |
+| sky130_fd_sc_hd__sdfxtp_1  | 95.30      | 48.04     | -              | 75.65      | 38.09     | -              |
 +----------------------------+------------+-----------+----------------+------------+-----------+----------------+
-| sky130_fd_sc_hd__edfxtp_1  | 109.61     | 54.36     | 54.36          | 87.15      | 43.28     | 43.28          |
+| sky130_fd_sc_hd__edfxtp_1  | 109.62     | 54.37     | 54.36          | 87.11      | 43.26     | 43.27          |
 +----------------------------+------------+-----------+----------------+------------+-----------+----------------+
-| sky130_fd_sc_hd__sedfxtp_1 | 120.97     | 58.63     | 58.62          | 96.26      | 46.66     | 46.66          |
+| sky130_fd_sc_hd__sedfxtp_1 | 120.98     | 58.63     | 58.62          | 96.23      | 46.65     | 46.65          |
 +----------------------------+------------+-----------+----------------+------------+-----------+----------------+
 
 The specification bounds e_low of the gated cells to 12 fJ, and
@@ -106,15 +106,20 @@ greater figure, which is the one at tt_025C_1v80.
 +---------------------------------+-------------+----------+---------+
 | Goal                            | Bound       | Measured | Status  |
 +=================================+=============+==========+=========+
-| e_low_ratio_acf_sedff_gated_1   | at most 0.2 | 0.139    | met     |
+| e_low_ratio_acf_sedff_gated_1   | at most 0.2 | 0.140    | met     |
 +---------------------------------+-------------+----------+---------+
-| e_high_ratio_acf_sedff_recirc_1 | at most 1.0 | 1.036    | not met |
+| e_high_ratio_acf_sedff_recirc_1 | at most 1.0 | 0.925    | met     |
 +---------------------------------+-------------+----------+---------+
 | e_high_ratio_acf_sedff_gated_1  | at most 1.0 | 1.288    | not met |
 +---------------------------------+-------------+----------+---------+
 
-At tt_025C_1v80, acf_sedff_recirc_1 spends less than sedfxtp_1 on an
-ignored clock but 6.2 fJ more on a toggle of Q (e_high less e_low). The gated cell spends a seventh of the kit's
+At tt_025C_1v80, acf_sedff_recirc_1 spends 12.0 fJ less than sedfxtp_1 on
+an ignored clock and 9.0 fJ less on an enabled one. Its redraw from 37 to
+30 sites in step 5b shortened the clock buffer's wires and the core's, and
+cut e_high by 13.3 fJ and e_low by 10.1 fJ at tt_025C_1v80 (10.9 fJ and
+8.1 fJ at ss_100C_1v60) against the first drawing in CI on commit ec3cda5,
+while its CLK pin capacitance in the Liberty rose from 1.665 fF to 1.770 fF
+at tt_025C_1v80. The gated cell spends a seventh of the kit's
 energy on an ignored clock, and 35 fJ more on an enabled one, where its
 clock gate and local clock buffer switch besides the core. Step 5c removes
 that buffer. With the enable low and D toggling, the gated cell's master
@@ -125,7 +130,7 @@ not pay it, because its D moves only on a clock that the bit takes.
 ==========================
 
 The tables below are printed by ``make compare`` (bench/compare.tcl) in CI
-on commit ec3cda5. Energies come from the bench. Clock-to-Q is the slower
+on commit ba7d5b1. Energies come from the bench. Clock-to-Q is the slower
 edge at 0.15 ns slew and 5 fF on Q, setup and hold the worst of D and DE at
 0.15 ns on both pins, all read from the Liberty. For the acf cells that is
 the Liberty that the characteriser writes from the extracted netlists and
@@ -144,7 +149,7 @@ At tt_025C_1v80:
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
 | Cell                       | e_high (fJ) | e_low (fJ) | e_low_data (fJ) | CLK to Q (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Area (um2) |
 +============================+=============+============+=================+===============+============+===========+==============+============+
-| acf_sedff_recirc_1         | 125.3       | 56.7       | 56.7            | 719           | 594        | -178      | 86.6         | 46.29      |
+| acf_sedff_recirc_1         | 112.0       | 46.6       | 46.6            | 584           | 651        | -239      | 86.6         | 37.54      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
 | acf_sedff_gated_1          | 155.8       | 8.2        | 32.1            | 803           | 532        | 132       | 105.3        | 57.56      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
@@ -160,15 +165,15 @@ At ss_100C_1v60:
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
 | Cell                       | e_high (fJ) | e_low (fJ) | e_low_data (fJ) | CLK to Q (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Area (um2) |
 +============================+=============+============+=================+===============+============+===========+==============+============+
-| acf_sedff_recirc_1         | 99.8        | 45.0       | 45.0            | 1239          | 1088       | -351      | 86.2         | 46.29      |
+| acf_sedff_recirc_1         | 88.9        | 36.8       | 36.8            | 989           | 1192       | -454      | 82.3         | 37.54      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
-| acf_sedff_gated_1          | 123.9       | 6.3        | 25.4            | 1388          | 910        | 213       | 104.8        | 57.56      |
+| acf_sedff_gated_1          | 123.9       | 6.3        | 25.4            | 1388          | 910        | 214       | 104.8        | 57.56      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
 | sky130_fd_sc_hd__sdfxtp_1  | 75.6        | 38.1       | -               | 688           | 461        | -176      | 16519.4      | 26.28      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
 | sky130_fd_sc_hd__edfxtp_1  | 87.1        | 43.3       | 43.3            | 862           | 541        | -263      | 18161.2      | 30.03      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
-| sky130_fd_sc_hd__sedfxtp_1 | 96.3        | 46.7       | 46.7            | 869           | 918        | -470      | 21571.8      | 36.28      |
+| sky130_fd_sc_hd__sedfxtp_1 | 96.2        | 46.6       | 46.6            | 869           | 918        | -470      | 21571.8      | 36.28      |
 +----------------------------+-------------+------------+-----------------+---------------+------------+-----------+--------------+------------+
 
 The chart below, doc/study.svg, gives e_low and e_high of every cell at both
