@@ -134,4 +134,17 @@ test trunk-at-spacing {a trunk exactly met1.2 from the rail is routed} -body {
     lindex [split $output \n] end
 } -result {W 1840 sites 4 conflicts 0}
 
+test pin-pads-overlap {two pin pads that overlap on one track are refused before routing} -body {
+    python [file join $draw negotiate.py] [file join $cases pins_same_track.py] [file join $cases pins.cdl] \
+        [file join $scratch pins.paint] 4
+} -returnCodes error -match glob -result {*pin pad of D at y 850 comes within 140 nm of DE*}
+
+test pin-pads-apart {pin pads on two tracks are routed} -body {
+    set columns [altered pins_same_track pins_two_tracks \
+        [list "('c', 'MNE', 'MPE', {'pad': 'low'})" "('c', 'MNE', 'MPE', {'pad': 'high'})"]]
+    set output [python [file join $draw negotiate.py] $columns [file join $cases pins.cdl] \
+        [file join $scratch pins_apart.paint] 4]
+    lindex [split $output \n] end
+} -result {W 1840 sites 4 conflicts 0}
+
 cleanupTests

@@ -205,7 +205,7 @@ class Cell:
     def pin_pads(self, terminal, track):
         self.pin_shapes = {}; self.pad_terminal = {}
         self.owner = ('pin', 0)
-        for pin in SIGNAL_PINS:
+        for pin in [pin for pin in SIGNAL_PINS if pin in self.terminals]:
             self.pad_terminal[pin] = terminal.get(pin, 0)
             _, (x0, y0, x1, y1) = self.terminals[pin][self.pad_terminal[pin]]
             x = (x0 + x1) // 2

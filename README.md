@@ -55,7 +55,7 @@ Each cell's .mag under cells/ is the source of its layout, and no build step wri
 
 The last two arguments are the most negotiation rounds and the seed of the net order, and the router gives the same wires for the same column list and seed. On acf_sedff_recirc_1 it closed in 28 rounds, in 2 min 40 s of one core on a loaded 8-core machine.
 
-The designer narrows each gap to what its rules and routes need. `python3 magic/draw/gaps.py COLUMNS CDL` prints, for every gap, its width, the rule minimum that its own shapes and those of its two columns set (poly.2 between gates and pads, licon.11 between a contact and a gate, li.3 between a strap or pad and another net's li1, licon.14 and poly.4 beside a wider device's diffusion), the rule that sets it, and the slack. negotiate.py prints the same report after routing, with the nets whose wires pass over each gap by layer, starred where a wire lies wholly inside the gap, as a strap or a wire down to a contact does. Gate contacts may stand at any height from 845 to 1445 nm (the bottom of the licon), where licon.14 holds to both diffusions and the npc that Magic grows merges with the full-width npc strip, and may jog 60 nm to either side, so that a pad leaves a gap that needs its room. Two neighbouring gates on one net can share one pad in the gap between them. Gap widths are multiples of 10 nm, and a contacted gap between two gates an odd multiple, because the router works on a 10 nm grid.
+The designer narrows each gap to what its rules and routes need. `python3 magic/draw/gaps.py COLUMNS CDL` prints, for every gap, its width, the rule minimum that its own shapes and those of its two columns set (poly.2 between gates and pads, licon.11 between a contact and a gate, li.3 between a strap or pad and another net's li1, licon.14 and poly.4 beside a wider device's diffusion), the rule that sets it, and the slack. negotiate.py prints the same report after routing, with the nets whose wires pass over each gap by layer, starred where a wire lies wholly inside the gap, as a strap or a wire down to a contact does. Gate contacts may stand at any height from 845 to 1445 nm (the bottom of the licon), where licon.14 holds to both diffusions and the npc that Magic grows merges with the full-width npc strip, and may jog 60 nm to either side, so that a pad leaves a gap that needs its room. Two neighbouring gates on one net can share one pad in the gap between them. Gap widths are multiples of 10 nm, and a contacted gap between two gates an odd multiple, because the router works on a 10 nm grid. negotiate.py refuses a trunk or pin pad that comes within the spacing rule of another net's fixed shape before it routes. It does not keep two vias of one wire 0.19 um apart (mcon.2), which a trial of acf_sedff_gated_1 showed once, so every routed cell is checked with Magic's full DRC before its .mag is saved.
 
 Every signal pin has a met1 pad over its li1 contact, placed on a met1 track and reaching a met2 track, so that a block router can drop a via1 on it. magic/views.tcl also writes every mcon of the cell into its LEF as an obstruction, because a router that reaches a li1 pin with its own mcon must keep clear of the cell's. The drawing scripts need Python with NumPy. They are a drawing aid, not part of the build, and tests/draw.test checks the gap report on a two-input NAND in tests/cases/draw/.
 
