@@ -6,9 +6,6 @@ import sys, os, importlib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from place import Cell, OVERHANG
 
-DIFFUSION = ('ndiff', 'pdiff')
-CONTACTS  = ('ndiffc', 'pdiffc')
-
 # Spacing rules between shapes on either side of a gap, as (layer, layer,
 # spacing, name). Shapes are boxes, so a corner counts as an edge, as in
 # Magic's checks. Shapes of one net on one layer may touch, as the poly of
@@ -38,13 +35,10 @@ def room(left, right, rate):
     for a in left:
         for b in right:
             for la, lb, spacing, name in RULES:
-                if {a[0], b[0]} != {la, lb} or (la == lb and a[0] != la): continue
+                if {a[0], b[0]} != {la, lb}: continue
                 if a[0] == b[0] and a[5] is not None and a[5] == b[5]: continue
                 dx, dy = separation(a, b)
                 if dy >= spacing: continue
-                # a gate crosses its own island's diffusion, and only a
-                # pad or a wider device's diffusion counts for poly.4
-                if {a[0], b[0]} & set(DIFFUSION) and 'poly' in (a[0], b[0]) and dx < 0: continue
                 shrink = (dx - spacing) / rate
                 if shrink < best[0]: best = (shrink, name)
     return best
