@@ -85,7 +85,7 @@ def run(specname, cdl, out, iters=12, seed=0):
     for t in [s for s in cell.shapes if s[6:] and s[6][0] in ('trunk', 'pin') and s[0] in router.SPACING]:
         for s in cell.shapes:
             if s[0] == t[0] and s[5] not in (None, t[5]):
-                gap_x = max(s[1] - t[3], t[1] - s[3]); gap_y = max(s[2] - t[4], t[2] - s[4])
+                gap_x, gap_y = gaps.separation(t, s)
                 if gap_x < router.SPACING[t[0]] and gap_y < router.SPACING[t[0]]:
                     kind = 'trunk' if t[6][0] == 'trunk' else 'pin pad'
                     raise SystemExit(f"{kind} of {t[5]} at y {(t[2] + t[4]) // 2} comes within {router.SPACING[t[0]]} nm of {s[5]} {tuple(s[1:5])}")
