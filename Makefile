@@ -229,6 +229,22 @@ endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call pin_energy_rule,$(cell),$(corner)))))
 
 # ----------------------------------------------------------------------------
+# Liberty probes
+# ----------------------------------------------------------------------------
+
+# Each case of tests/cases/probe runs its cell just past a limit of the
+# Liberty of the corner, in states that the characteriser once missed.
+PROBE_CASES := $(wildcard tests/cases/probe/*.txt)
+
+.PHONY: probe $(foreach corner,$(CORNERS),probe-$(corner))
+
+probe: $(foreach corner,$(CORNERS),probe-$(corner))
+
+$(foreach corner,$(CORNERS),probe-$(corner)):
+	tclsh bench/probe.tcl build/extracted $(patsubst probe-%,%,$@) build/lib/acf__$(patsubst probe-%,%,$@).lib \
+	    build/probe/$(patsubst probe-%,%,$@) $(PROBE_CASES)
+
+# ----------------------------------------------------------------------------
 # Energy bench
 # ----------------------------------------------------------------------------
 
@@ -316,6 +332,7 @@ test: lib verilog block
 	echo "unit tests: $$(( $$(date +%s) - started )) s"; exit $$status
 	$(MAKE) glitch
 	$(MAKE) pin-energy
+	$(MAKE) probe
 	$(MAKE) counter24-rtl
 	$(MAKE) counter24-routed
 	$(MAKE) signoff

@@ -41,6 +41,8 @@ The clock gate of acf_sedff_gated_1 is tested at transistor level by `make glitc
 
 `make pin-energy` runs bench/pin_energy.tcl on every cell at every corner. It drives a toggled and a still instance of the sign-off netlist side by side, so that CLK, the side pins and leakage cancel in the difference of their supply energy, and it requires every rise and fall of every data pin, inside a low phase of CLK and across a falling edge, to lie within 15 % of the Liberty's figure at 10 ps. It stands in for the one arcs item that is open as a 'tool:' row on signoff/pending.
 
+`make probe` runs bench/probe.tcl on every case of tests/cases/probe at every corner. A case names a cell, a limit of its Liberty at one point of the table, a margin, the levels with which a first rising edge stores a bit q0, and the states that the pins take in the phase before the edge or pulse under test. The sign-off netlist is run at the limit plus the margin for both levels of q0, with 5 fF on Q, and must store the bit that the cell's function gives: Q must stay within 10 % of VDD of its rail, or switch within 1.10 times the clock-to-Q of a run far from the limit. The states are reached through real clock edges and not from an operating point, so that the probe does not share the characteriser's way of setting them up. tests/probe.test runs the bench on the schematic with one Liberty whose limit is generous, which must pass, and one whose limit is far short, which must fail.
+
 ## 4. Counter block
 
 `make block` places and routes counter24 (block/counter24.v) with the OpenROAD flow scripts on platform sky130hd, in its own run folder build/block, from the committed LEF and tt_025C_1v80 Liberty and the GDS just built. It prints the flow's wall time and fails when the routed block holds a macro. `make counter24-rtl` and `make counter24-routed` run the Icarus Verilog testbench block/counter24_tb.v, one simulation per case in tests/cases/counter24/, on block/counter24.v and on the flow's final netlist. The block is described in doc/counter24.rst.
