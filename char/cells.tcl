@@ -43,6 +43,7 @@ proc cells::describe {cell} {
                 next_state "(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)" \
                 expression {$SCE ? $SCD : ($DE ? $D : $Q)} \
                 data_path  {DE 1 SCE 0 SCD 0} \
+                select_pins {DE SCE} \
                 clock_states {
                     {!DE&!SCE {DE 0 SCE 0 D !Q SCD !Q}}
                     {DE&!SCE  {DE 1 SCE 0 D Q SCD !Q}}
@@ -69,6 +70,7 @@ proc cells::describe {cell} {
                 next_state "(D&DE) | (IQ&!DE)" \
                 expression {$DE ? $D : $Q} \
                 data_path  {DE 1} \
+                select_pins {DE} \
                 clock_states {
                     {!DE {DE 0 D !Q}}
                     {DE  {DE 1 D Q}}
@@ -88,6 +90,7 @@ proc cells::describe {cell} {
                 next_state "D" \
                 expression {$D} \
                 data_path  {} \
+                select_pins {} \
                 clock_states {
                     {"" {D Q}}
                 } \
@@ -109,6 +112,7 @@ proc cells::describe {cell} {
     # rising edge.
     dict set description enable_nodes [expr {[string match *_gated_* $cell] ? {en E enb !E} : {}}]
     dict set description enable_expression {$DE || $SCE}
+    dict set description core_expression {$SCE ? $SCD : $D}
 
     dict set description cell    $cell
     dict set description family  $family
@@ -167,12 +171,55 @@ proc cells::resolve {state stored} {
 # Sensitised states for constraints
 # ----------------------------------------------------------------------------
 
+# The bits that a cell can store when a pin changes about the edge, with the
+# other pins at values (Q the stored bit). Each stage that reads the pin
+# may see either of its levels. In a gated cell the clock gate and the scan
+# mux read SCE apart, so a late SCE can open the gate while the mux already
+# passes D, a bit that neither level of SCE selects.
+proc cells::outcomes {description values pin levels} {
+    set bits {}
+    if {[dict size [dict get $description enable_nodes]] == 0} {
+        foreach level $levels {
+            lappend bits [next_state $description [dict merge $values [dict create $pin $level]]]
+        }
+        return [lsort -unique $bits]
+    }
+    foreach gate_level $levels {
+        foreach data_level $levels {
+            set open [enable $description [dict merge $values [dict create $pin $gate_level]]]
+            if {$open} {
+                lappend bits [core_input $description [dict merge $values [dict create $pin $data_level]]]
+            } else {
+                lappend bits [dict get $values Q]
+            }
+        }
+    }
+    return [lsort -unique $bits]
+}
+
+# values: pin -> 0 or 1. Returns the bit that a gated cell's core takes
+# when its clock runs.
+proc cells::core_input {description values} {
+    dict for {name value} $values {
+        set $name $value
+    }
+    return [expr [dict get $description core_expression] ? 1 : 0]
+}
+
 # For a pin, an edge (rise or fall) and a kind (setup or hold), returns the
-# cases in which the pin decides the stored bit, one for each level that can
-# be stored: {level stored sides expected toggles}. A case in which Q toggles
-# is preferred, because its clock-to-Q push-out can be searched. sides lists
-# every state of the other pins that gives that case, because pins that the
-# function ignores still move charge in the cell and can lengthen the limit.
+# cases in which a change of the pin too near the edge can store a wrong
+# bit: {level stored sides expected toggles window}, level the right bit and
+# sides every state of the other pins that gives the case, because pins that
+# the function ignores still move charge in the cell and can lengthen the
+# limit. A data pin keeps one case for each level, the one in which Q
+# toggles where there is one, because its clock-to-Q push-out can be
+# searched. A select pin keeps every case, Q holding or toggling, because
+# the state in which it stores a wrong bit soonest can be either.
+#
+# window is 1 where the pin's other level stores the right bit as well, so
+# that only the stages' disagreement stores a wrong one. Such a case fails
+# in a window of offsets and passes on both sides of it: a setup offset
+# below the window passes because the cell captures the old level.
 proc cells::constraint_cases {description pin edge kind} {
     set others {}
     foreach name [dict get $description inputs] {
@@ -186,10 +233,9 @@ proc cells::constraint_cases {description pin edge kind} {
     set missed   [expr {!$captured}]
 
     set count [llength $others]
-    set cases {}
+    set found [dict create]
     foreach level {0 1} {
-        set found [dict create]
-        foreach stored {0 1} {
+        foreach stored [list [expr {!$level}] $level] {
             for {set code 0} {$code < (1 << $count)} {incr code} {
                 set side [dict create]
                 for {set i 0} {$i < $count} {incr i} {
@@ -197,18 +243,35 @@ proc cells::constraint_cases {description pin edge kind} {
                 }
                 set values [dict merge $side [dict create Q $stored]]
                 set right [next_state $description [dict merge $values [dict create $pin $captured]]]
-                set wrong [next_state $description [dict merge $values [dict create $pin $missed]]]
-                if {$right != $level || $right == $wrong} {
+                if {$right != $level} {
                     continue
                 }
-                dict lappend found $stored $side
+                if {[outcomes $description $values $pin [list $captured $missed]] eq $right} {
+                    continue
+                }
+                set wrong [next_state $description [dict merge $values [dict create $pin $missed]]]
+                dict lappend found [list $level $stored [expr {$wrong == $right}]] $side
             }
         }
-        set toggling [expr {!$level}]
-        if {[dict exists $found $toggling]} {
-            lappend cases [list $level $toggling [dict get $found $toggling] $level 1]
-        } elseif {[dict exists $found $level]} {
-            lappend cases [list $level $level [dict get $found $level] $level 0]
+    }
+
+    set cases {}
+    set select [expr {$pin in [dict get $description select_pins]}]
+    foreach level {0 1} {
+        set keys {}
+        foreach stored [list [expr {!$level}] $level] {
+            foreach window {0 1} {
+                if {[dict exists $found [list $level $stored $window]]} {
+                    lappend keys [list $level $stored $window]
+                }
+            }
+        }
+        if {!$select} {
+            set keys [lrange $keys 0 0]
+        }
+        foreach key $keys {
+            lassign $key level stored window
+            lappend cases [list $level $stored [dict get $found $key] $level [expr {$stored != $level}] $window]
         }
     }
     return $cases

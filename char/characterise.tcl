@@ -471,59 +471,71 @@ proc char::leakage {} {
 # Constraint runs
 # ----------------------------------------------------------------------------
 
-# A run starts from the operating point, where the deck's nodesets hold the
-# stored bit in the slave (and, with CLK high, in the master) and the other
-# pins sit at the case's levels, so no first edge is needed. The first ramp
-# starts at 0.3 ns and the run ends 6 ns after the edge under test, with
-# CLK still high, where the stored bit is read. Only the gap between the data
-# edge and the clock edge depends on the offset. The long tail is for the
-# enable latch of a gated cell: at ss_100C_1v60, with DE rising 0.75 ns
-# before a 500 ps clock edge, it resolves and stores DE more than 2.5 ns
-# after the edge.
+# A run starts from the operating point with CLK high, as after the rising
+# edge that stored the bit: the deck's nodesets hold it in the master and
+# the slave, and a gated cell's enable latch holds the enable of the pins'
+# levels before the data edge. CLK falls a low phase ahead of the edge under
+# test, which opens the master and the enable latch as a real clock does.
+# The run ends 6 ns after that edge, with CLK still high, where the stored
+# bit is read. Only the gap between the data edge and the clock edge depends
+# on the offset.
+#
+# The low phase is needed because the clock NAND of a gated cell has an
+# internal node (nna) that floats while CLK is low and is still charging
+# several ns after CLK falls. From a settled low phase, as an operating
+# point with CLK low gives, the setup of SCE falling with DE low came out
+# 6 ps to 10 ps short at ss_100C_1v60 of what a 4 ns low phase needs. A
+# constraint therefore holds for a low phase of at least 4 ns before the
+# edge.
+#
+# The long tail is for the enable latch of a gated cell: at ss_100C_1v60,
+# with DE rising 0.75 ns before a 500 ps clock edge, it resolves and stores
+# DE more than 2.5 ns after the edge.
 namespace eval char {
-    variable lead   0.3
-    variable tail   6.0
-    variable margin 0.5
+    variable lead      0.3
+    variable low_phase 4.0
+    variable tail      6.0
+    variable margin    0.5
 }
 
-# Each stored bit has its own ngspice process, started when first needed,
-# because moving a process to the other bit reloads the circuit (0.3 s) and
-# a search visits both bits at every grid point.
+# Each stored bit and enable has its own ngspice process, started when first
+# needed, because moving a process to another state reloads the circuit
+# (0.3 s) and a search visits both bits at every grid point.
 proc char::store {bit {enable 0}} {
     variable job
-    if {![dict exists $job sessions $bit]} {
+    set key [list $bit $enable]
+    if {![dict exists $job sessions $key]} {
         set folder [dict get $job folder]
-        dict set job sessions $bit [ngspice::start [dict get $job deck] $folder \
-            [file join $folder ngspice_q$bit.log]]
-        dict set job levels $bit {0 0}
+        set log [file join $folder [expr {$enable ? "ngspice_q${bit}_enabled.log" : "ngspice_q$bit.log"}]]
+        set session [ngspice::start [dict get $job deck] $folder $log]
+        if {$key ne {0 0}} {
+            ngspice::command $session [list "alterparam bit=$bit" "alterparam enable=$enable" "reset"]
+        }
+        dict set job sessions $key $session
     }
-    set session [dict get $job sessions $bit]
-    if {[dict get $job levels $bit] ne [list $bit $enable]} {
-        ngspice::command $session [list "alterparam bit=$bit" "alterparam enable=$enable" "reset"]
-        dict set job levels $bit [list $bit $enable]
-    }
-    dict set job session $session
-    dict set job stored [list $bit $enable]
+    dict set job session [dict get $job sessions $key]
+    dict set job stored $key
 }
 
 # Times of the clock edge and the data edge for an offset, both as late as
 # their ramps need and no later.
 proc char::edge_times {kind offset data_slew clock_slew} {
     variable lead
+    variable low_phase
     set clock_half [expr {[wave::ramp_time $clock_slew] / 2.0}]
     set data_half  [expr {[wave::ramp_time $data_slew] / 2.0}]
     set sign [expr {$kind eq "setup" ? -1 : 1}]
-    set edge [expr {max($lead + $clock_half, $lead + $data_half - $sign * $offset)}]
+    set edge [expr {max($lead + $clock_half + $low_phase, $lead + $data_half - $sign * $offset)}]
     return [list $edge [expr {$edge + $sign * $offset}]]
 }
 
 proc char::constraint_pins {case pin edge kind offset data_slew clock_slew} {
-    variable job
-    set description [dict get $job description]
+    variable low_phase
     lassign $case level stored side expected toggles
     lassign [edge_times $kind $offset $data_slew $clock_slew] clock_time data_time
 
-    set pins [dict create CLK [list 0 [list [list $clock_time 1 $clock_slew]]]]
+    set pins [dict create CLK [list 1 [list [list [expr {$clock_time - $low_phase}] 0 $clock_slew] \
+        [list $clock_time 1 $clock_slew]]]]
     set before [expr {$edge eq "rise" ? 0 : 1}]
     set after  [expr {!$before}]
     dict for {name level} $side {
@@ -566,8 +578,10 @@ proc char::judged_run {pins edge stop direction} {
 proc char::constraint_run {case pin edge kind offset data_slew clock_slew {reference ""}} {
     variable tail
     variable margin
+    variable job
     lassign $case level stored side expected toggles
-    store $stored
+    set before [dict merge $side [dict create $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+    store $stored [cells::enable [dict get $job description] $before]
     lassign [constraint_pins $case $pin $edge $kind $offset $data_slew $clock_slew] pins clock_time data_time
     set data_end [expr {$data_time + [wave::ramp_time $data_slew] / 2.0}]
     set length $tail
@@ -710,7 +724,29 @@ proc char::variants {cases} {
             lappend variants [lreplace $case 2 2 $side]
         }
     }
-    return $variants
+    if {[llength $variants] == 0} {
+        return {}
+    }
+    return [order $variants [lindex $variants 0]]
+}
+
+# The worst variant first, except that a window variant never leads: a
+# search seeded below its window would pass there and never find it.
+proc char::order {variants worst} {
+    set rest [lsearch -all -inline -exact -not $variants $worst]
+    set plain {}
+    set windows {}
+    foreach variant [concat [list $worst] $rest] {
+        if {[lindex $variant 5] eq "1"} {
+            lappend windows $variant
+        } else {
+            lappend plain $variant
+        }
+    }
+    if {[llength $plain] == 0} {
+        error "every variant fails only in a window of offsets, so none can lead the search"
+    }
+    return [concat $plain $windows]
 }
 
 # The first variant is searched, every other one is run once at that
@@ -736,11 +772,15 @@ proc char::worst_of {variants seed search check} {
 
 # width is the first bracket of the first search. A variant that fails at
 # the answer is searched from there with the full bracket, because its own
-# limit may lie well above.
+# limit may lie well above. A window variant passes below its window too,
+# so its ladder starts at the failing answer itself and only climbs.
 proc char::worst_variant {variants pin edge kind data_slew clock_slew seed settled {width ""}} {
     set search [list apply {{pin edge kind data_slew clock_slew settled first width variant seed} {
         if {$variant ne $first} {
             set width ""
+            if {[lindex $variant 5] eq "1"} {
+                set seed [expr {$seed + $search::bracket / 2.0}]
+            }
         }
         lindex [char::constraint_search $variant $pin $edge $kind $data_slew $clock_slew $seed $settled $width] 0
     }} $pin $edge $kind $data_slew $clock_slew $settled [lindex $variants 0] $width]
@@ -789,7 +829,7 @@ proc char::constraint_grid {variants pin edge kind settled} {
             }
             lassign [worst_variant $variants $pin $edge $kind $data_slew $clock_slew $seed \
                 [dict get $settled $clock_slew] $width] offset worst
-            set variants [concat [list $worst] [lsearch -all -inline -exact -not $variants $worst]]
+            set variants [order $variants $worst]
             dict set results $here $offset
             dict set grid [list $clock_slew $data_slew] $offset
             incr column

@@ -502,6 +502,12 @@ energy bench in step 5 found C3.
      - make energy-check in every CI run (bench/energy_check.tcl). Its
        planted errors in tests/after_signoff/energy_check.test include the
        CLK pin charge left out.
+   * - C4
+     - SCE falling 5 ps inside the Liberty setup with DE low left the gate
+       open while the mux passed D, so the gated cell stored D.
+     - high
+     - Select pins searched in every wrong-bit state, after a 4 ns low phase.
+     - make probe
 
 8. Review After Step 4
 ======================

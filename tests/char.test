@@ -205,7 +205,7 @@ set sedff [cells::describe acf_sedff_recirc_1]
 
 test cases-data-pin {D rising under setup stores 1, toggles Q, and tries both levels of SCD} -body {
     cells::constraint_cases $sedff D rise setup
-} -result {{1 0 {{DE 1 SCD 0 SCE 0} {DE 1 SCD 1 SCE 0}} 1 1}}
+} -result {{1 0 {{DE 1 SCD 0 SCE 0} {DE 1 SCD 1 SCE 0}} 1 1 0}}
 
 test cases-scan-data {SCD under setup tries every level of the pins that SCE=1 ignores} -body {
     llength [lindex [cells::constraint_cases $sedff SCD fall setup] 0 2]
@@ -216,9 +216,107 @@ test cases-select-pin {DE rising under hold stores either level with Q holding} 
     list [llength $cases] [lsort -unique [lmap case $cases {lindex $case 4}]]
 } -result {2 0}
 
-test cases-scan-enable {SCE falling under setup toggles Q at both levels} -body {
+test cases-scan-enable {SCE falling under setup has a toggling and a holding case at each level} -body {
     lmap case [cells::constraint_cases $sedff SCE fall setup] {lrange $case 0 1}
-} -result {{0 1} {1 0}}
+} -result {{0 1} {0 0} {1 0} {1 1}}
+
+set gated [cells::describe acf_sedff_gated_1]
+
+# The levels of DE in the states of every case that stores level over stored
+proc sides_of {description pin edge kind level stored} {
+    set levels {}
+    foreach case [cells::constraint_cases $description $pin $edge $kind] {
+        if {[lrange $case 0 1] eq [list $level $stored]} {
+            lappend levels {*}[lmap side [lindex $case 2] {dict get $side DE}]
+        }
+    }
+    return [lsort -unique $levels]
+}
+
+test cases-gated-de-low {a late SCE fall with DE low is a case of the gated cell, with SCD at either level} -body {
+    set found {}
+    foreach case [cells::constraint_cases $gated SCE fall setup] {
+        if {[lrange $case 0 1] eq {0 0}} {
+            foreach side [lindex $case 2] {
+                lappend found [expr {[dict get $side DE] ? "DE1" : "D[dict get $side D]SCD[dict get $side SCD]"}]
+            }
+        }
+    }
+    lsort $found
+} -result {D0SCD1 D1SCD0 D1SCD1 DE1}
+
+test cases-window {where SCD equals Q with DE low, only the stages' disagreement stores D, so the case is a window} -body {
+    lmap case [cells::constraint_cases $gated SCE fall setup] {
+        if {[lindex $case 5]} {list [lrange $case 0 1] [lindex $case 2]} else continue
+    }
+} -result {{{0 0} {{D 1 DE 0 SCD 0}}} {{1 1} {{D 0 DE 0 SCD 1}}}}
+
+test cases-no-window-recirc {a recirculating cell has no window case on any pin} -body {
+    set windows 0
+    foreach pin {D DE SCD SCE} {
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                foreach case [cells::constraint_cases $sedff $pin $edge $kind] {
+                    incr windows [lindex $case 5]
+                }
+            }
+        }
+    }
+    set windows
+} -result 0
+
+test cases-modes-agree-gated {where both levels of SCE keep Q, a gated cell still stores D, so the state is a case} -body {
+    set found 0
+    foreach case [cells::constraint_cases $gated SCE fall setup] {
+        if {[lrange $case 0 1] eq {1 1} && {D 0 DE 0 SCD 1} in [lindex $case 2]} {
+            set found 1
+        }
+    }
+    set found
+} -result 1
+
+test cases-modes-agree-recirc {where both levels of SCE keep Q in a recirculating cell, the state is no case} -body {
+    set found 0
+    foreach case [cells::constraint_cases $sedff SCE fall setup] {
+        foreach side [lindex $case 2] {
+            if {[dict get $side DE] == 0 && [dict get $side SCD] == [lindex $case 1]} {
+                set found 1
+            }
+        }
+    }
+    set found
+} -result 0
+
+test cases-gated-hold-de-low {an early SCE fall after the edge with DE low is a case of the gated cell at both levels} -body {
+    list [sides_of $gated SCE fall hold 0 0] [sides_of $gated SCE fall hold 1 1]
+} -result {{0 1} {0 1}}
+
+test cases-data-pin-gated {a data pin of the gated cell keeps its one toggling case a level} -body {
+    lmap case [cells::constraint_cases $gated D rise setup] {lrange $case 0 1}
+} -result {{1 0}}
+
+test outcomes-gated {a change of SCE with DE low can store D in the gated cell, in either order of levels} -body {
+    set values {D 1 DE 0 SCD 0 Q 0}
+    list [cells::outcomes $gated $values SCE {0 1}] [cells::outcomes $gated $values SCE {1 0}] \
+        [cells::outcomes $sedff $values SCE {0 1}]
+} -result {{0 1} {0 1} 0}
+
+test core-input-composition {the gated cell's gate and core input make up its function over every input} -body {
+    set wrong {}
+    for {set code 0} {$code < 32} {incr code} {
+        lassign [split [format %05b $code] ""] D DE SCD SCE Q
+        set values [dict create D $D DE $DE SCD $SCD SCE $SCE Q $Q]
+        set bit [expr {[cells::enable $gated $values] ? [cells::core_input $gated $values] : $Q}]
+        if {$bit != [cells::next_state $gated $values]} {
+            lappend wrong $values
+        }
+    }
+    set wrong
+} -result {}
+
+test core-input-missing-pin {a core input without SCD is refused} -body {
+    cells::core_input $gated {D 1 SCE 1}
+} -returnCodes error -match glob -result {*SCD*}
 
 # ----------------------------------------------------------------------------
 # Worst of several variants
@@ -257,6 +355,56 @@ test worst-of-negative {negative limits keep the one nearer zero, in both orders
 test worst-of-sides {every side state is run at the answer, and only a failing one searched} -body {
     worst_of {a b c d} {a 0.100 b 0.050 c 0.150 d 0.120}
 } -result {0.151 c {a c} {b c d}}
+
+set plain_low  {0 1 {DE 1} 0 1 0}
+set plain_high {1 0 {DE 1} 1 1 0}
+set window     {0 0 {DE 0} 0 0 1}
+
+test order-worst-first {the worst plain variant leads, in either order of the list} -body {
+    list [char::order [list $plain_low $plain_high $window] $plain_high] \
+         [char::order [list $plain_high $plain_low $window] $plain_high]
+} -result [list [list $plain_high $plain_low $window] [list $plain_high $plain_low $window]]
+
+test order-window-never-leads {a window variant that was worst goes after every plain one} -body {
+    char::order [list $plain_low $window $plain_high] $window
+} -result [list $plain_low $plain_high $window]
+
+test order-all-windows {variants that all fail only in a window are refused} -body {
+    char::order [list $window] $window
+} -returnCodes error -match glob -result {*window*}
+
+# The searches and checks of worst_variant are replaced. Each variant passes
+# from its own limit up, and the seed of every search is kept.
+proc seeded {limits} {
+    set ::seeds {}
+    rename char::constraint_search saved_constraint_search
+    rename char::passes saved_passes
+    proc char::constraint_search {variant pin edge kind data_slew clock_slew seed settled {width ""}} {
+        lappend ::seeds [list [lindex $variant 5] [format %.3f $seed] $width]
+        return [list [dict get $::limits [lindex $variant 5]] 1 1]
+    }
+    proc char::passes {variant pin edge kind offset data_slew clock_slew settled} {
+        expr {$offset >= [dict get $::limits [lindex $variant 5]]}
+    }
+    set ::limits $limits
+    set failed [catch {char::worst_variant [list $::plain_low $::window] SCE fall setup 0.01 0.01 0.150 {} 0.008} result]
+    rename char::constraint_search {}
+    rename char::passes {}
+    rename saved_constraint_search char::constraint_search
+    rename saved_passes char::passes
+    if {$failed} {
+        error $result
+    }
+    list [format %.3f [lindex $result 0]] $::seeds
+}
+
+test window-search-climbs {a window variant that fails at the answer is searched from the answer upwards} -body {
+    seeded {0 0.200 1 0.260}
+} -result {0.260 {{0 0.150 0.008} {1 0.225 {}}}}
+
+test window-passes-unsearched {a window variant that passes at the answer is not searched} -body {
+    seeded {0 0.200 1 0.120}
+} -result {0.200 {{0 0.150 0.008}}}
 
 test variants-select-pin {a select pin gives a variant for each stored level and side state} -body {
     set variants [char::variants [cells::constraint_cases $sedff DE rise setup]]
@@ -330,6 +478,52 @@ test run-hold-late-flip {Q that must hold and flips late in the tail fails} -bod
 test run-hold-quiet {Q that holds to the end of the tail passes} -body {
     judged_with 6.5 $holding DE fall setup 1.0
 } -result 1
+
+test pins-clock-history {CLK starts high and falls a low phase before the edge under test} -body {
+    lassign [char::constraint_pins $switching D rise setup 0.2 0.01 0.01] pins clock_time data_time
+    set events {}
+    foreach pin {CLK D} {
+        lassign [dict get $pins $pin] start changes
+        lappend events $pin $start {*}[lmap change $changes {format "%.4f:%d" {*}[lrange $change 0 1]}]
+    }
+    list [format %.4f $clock_time] [format %.4f $data_time] $events
+} -result {4.3083 4.1083 {CLK 1 0.3083:0 4.3083:1 D 0 4.1083:1}}
+
+test pins-long-setup {a setup longer than the low phase moves the edge, not the low phase} -body {
+    lassign [char::constraint_pins $switching D rise setup 5.0 0.01 0.01] pins clock_time data_time
+    list [format %.4f $clock_time] [format %.4f $data_time] [format %.4f [lindex [dict get $pins CLK] 1 0 0]]
+} -result {5.3083 0.3083 1.3083}
+
+# The bit and enable with which a constraint run starts
+proc started_with {description case pin edge} {
+    set saved [expr {[info exists char::job] ? $char::job : {}}]
+    rename char::judged_run saved_judged_run
+    rename char::store saved_store
+    proc char::judged_run {pins edge stop direction} {return {bit 0 low 0.0 high 0.0}}
+    proc char::store {bit {enable 0}} {set ::started [list $bit $enable]}
+    set char::job [dict create vdd 1.8 description $description]
+    set failed [catch {char::constraint_run $case $pin $edge setup 0.2 0.01 0.01} result]
+    rename char::judged_run {}
+    rename char::store {}
+    rename saved_judged_run char::judged_run
+    rename saved_store char::store
+    set char::job $saved
+    if {$failed} {
+        error $result
+    }
+    return $::started
+}
+
+test start-enable-gated {a gated cell starts with the enable of the levels before the data edge, in both senses} -body {
+    list [started_with $gated {0 0 {D 1 DE 0 SCD 0} 0 0 1} SCE fall] \
+         [started_with $gated {1 0 {D 1 DE 0 SCD 1} 1 1 0} SCE rise] \
+         [started_with $gated {1 0 {D 1 SCD 0 SCE 0} 1 1 0} DE rise] \
+         [started_with $gated {0 0 {D 1 SCD 0 SCE 0} 0 0 0} DE fall]
+} -result {{0 1} {0 0} {0 0} {0 1}}
+
+test start-enable-recirc {a cell without an enable latch always starts with the enable at 0} -body {
+    started_with $sedff {0 0 {D 1 DE 0 SCD 0} 0 0 0} SCE fall
+} -result {0 0}
 
 test corner-name {a corner is read from its name} -body {
     cells::corner ss_100C_1v60

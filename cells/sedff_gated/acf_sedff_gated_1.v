@@ -23,12 +23,12 @@ module acf_sedff_gated_1 (
 
     specify
         (posedge CLK => (Q : D)) = (0.6834, 0.8031);
-        $setuphold(posedge CLK, D, 0.1393, 0.1321);
-        $setuphold(posedge CLK, DE, 0.5322, -0.2251);
-        $setuphold(posedge CLK, SCD, 0.1513, 0.1328);
-        $setuphold(posedge CLK, SCE, 0.5268, 0.1483);
-        $width(posedge CLK, 0.2329);
-        $width(negedge CLK, 0.5486);
+        $setuphold(posedge CLK, D, 0.1418, 0.1287);
+        $setuphold(posedge CLK, DE, 0.5357, -0.2297);
+        $setuphold(posedge CLK, SCD, 0.1537, 0.1295);
+        $setuphold(posedge CLK, SCE, 0.5297, 0.1454);
+        $width(posedge CLK, 0.2324);
+        $width(negedge CLK, 0.5523);
     endspecify
 
 endmodule

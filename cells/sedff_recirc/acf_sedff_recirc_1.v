@@ -23,12 +23,12 @@ module acf_sedff_recirc_1 (
 
     specify
         (posedge CLK => (Q : D)) = (0.5841, 0.5409);
-        $setuphold(posedge CLK, D, 0.6510, -0.2386);
-        $setuphold(posedge CLK, DE, 0.6288, -0.2452);
-        $setuphold(posedge CLK, SCD, 0.3430, -0.1356);
-        $setuphold(posedge CLK, SCE, 0.4188, -0.1348);
+        $setuphold(posedge CLK, D, 0.6499, -0.2391);
+        $setuphold(posedge CLK, DE, 0.6282, -0.2453);
+        $setuphold(posedge CLK, SCD, 0.3417, -0.1354);
+        $setuphold(posedge CLK, SCE, 0.4180, -0.1343);
         $width(posedge CLK, 0.3003);
-        $width(negedge CLK, 0.4991);
+        $width(negedge CLK, 0.4992);
     endspecify
 
 endmodule
