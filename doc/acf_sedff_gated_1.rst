@@ -120,42 +120,42 @@ magic/draw/acf_sedff_gated_1.py.
 
 The figures below come from the Liberty that ``make lib`` writes from the
 sign-off netlists (lib/acf__tt_025C_1v80.lib and lib/acf__ss_100C_1v60.lib as
-committed in bc31dce, which CI rebuilds and compares on every commit), beside
+committed in edf7ec5, which CI rebuilds and compares on every commit), beside
 those of acf_sedff_recirc_1.
 Delays, constraints and widths are read at 0.15 ns slews and 5 fF on Q, as
-char/verilog.tcl reads them for the Verilog models. CLK energy is the rise and
-fall of CLK with Q unchanged at 0.122 ns slew, in the Liberty's two enable
-states.
+char/verilog.tcl reads them for the Verilog models, and a constraint is the
+worse of its rise and fall tables. CLK energy is the rise and fall of CLK with
+Q unchanged at 0.122 ns slew, in the Liberty's two enable states.
 
 +-------------------------------+-------------------+-------------------+
 | Figure                        | tt_025C_1v80      | ss_100C_1v60      |
 |                               | gated / recirc    | gated / recirc    |
 +===============================+===================+===================+
-| CLK capacitance (fF)          | 2.90 / 1.66       | 2.82 / 1.61       |
+| CLK capacitance (fF)          | 2.90 / 1.77       | 2.82 / 1.73       |
 +-------------------------------+-------------------+-------------------+
-| CLK energy, !DE&!SCE (fJ)     | 0.04 / 50.9       | 0.01 / 40.6       |
+| CLK energy, !DE&!SCE (fJ)     | 0.04 / 40.4       | 0.01 / 32.2       |
 +-------------------------------+-------------------+-------------------+
-| CLK energy, DE&!SCE (fJ)      | 90.9 / 50.8       | 72.1 / 40.6       |
+| CLK energy, DE&!SCE (fJ)      | 90.9 / 40.3       | 72.1 / 32.2       |
 +-------------------------------+-------------------+-------------------+
 | CLK to Q, rise / fall (ns)    | 0.683 / 0.803     | 1.174 / 1.388     |
-|                               | 0.719 / 0.637     | 1.239 / 1.087     |
+|                               | 0.584 / 0.541     | 0.989 / 0.912     |
 +-------------------------------+-------------------+-------------------+
-| Setup / hold of D (ns)        | 0.139 / 0.132     | 0.234 / 0.213     |
-|                               | 0.594 / -0.178    | 1.088 / -0.351    |
+| Setup / hold of D (ns)        | 0.142 / 0.129     | 0.241 / 0.207     |
+|                               | 0.650 / -0.239    | 1.191 / -0.454    |
 +-------------------------------+-------------------+-------------------+
-| Setup / hold of DE (ns)       | 0.532 / -0.226    | 0.910 / -0.371    |
-|                               | 0.573 / -0.183    | 1.088 / -0.357    |
+| Setup / hold of DE (ns)       | 0.536 / -0.230    | 0.917 / -0.381    |
+|                               | 0.628 / -0.245    | 1.189 / -0.462    |
 +-------------------------------+-------------------+-------------------+
-| Setup / hold of SCE (ns)      | 0.526 / 0.148     | 0.901 / 0.239     |
-|                               | 0.386 / -0.077    | 0.669 / -0.167    |
+| Setup / hold of SCE (ns)      | 0.530 / 0.145     | 0.909 / 0.233     |
+|                               | 0.418 / -0.134    | 0.746 / -0.260    |
 +-------------------------------+-------------------+-------------------+
-| Setup / hold of SCD (ns)      | 0.150 / 0.132     | 0.255 / 0.215     |
-|                               | 0.289 / -0.076    | 0.495 / -0.165    |
+| Setup / hold of SCD (ns)      | 0.154 / 0.129     | 0.262 / 0.209     |
+|                               | 0.342 / -0.135    | 0.584 / -0.260    |
 +-------------------------------+-------------------+-------------------+
-| CLK width, high / low (ns)    | 0.231 / 0.548     | 0.445 / 0.908     |
-|                               | 0.383 / 0.538     | 0.714 / 0.873     |
+| CLK width, high / low (ns)    | 0.232 / 0.552     | 0.447 / 0.916     |
+|                               | 0.300 / 0.499     | 0.556 / 0.818     |
 +-------------------------------+-------------------+-------------------+
-| Mean leakage (nW)             | 0.105 / 0.087     | 0.105 / 0.086     |
+| Mean leakage (nW)             | 0.105 / 0.087     | 0.105 / 0.082     |
 +-------------------------------+-------------------+-------------------+
 
 In each two-line cell the gated figure is on the first line and the recirc
@@ -164,7 +164,15 @@ where the NAND, the AND's inverter and the local clock buffer all switch, and
 in its data hold: gclk reaches the core through three more stages than CLK
 does in acf_sedff_recirc_1, so D, SCD and SCE must be held about 0.13 ns at
 tt. DE needs no hold, because once gclkb has fallen the latch's pull-down
-cannot open. Near its setup limit the enable latch resolves slowly: at
+cannot open. SCE falling with DE low must shut the gate before CLK rises,
+because the scan mux passes D as soon as SCE falls, so the setup of an SCE
+fall is set by the states with DE low, with SCD at either level (0.197 ns at
+tt and 0.361 ns at ss at 0.01 ns slews). Every constraint was taken with CLK
+low for 4 ns before the edge. The NAND's node between its two n-devices
+floats while CLK is low and is still charging several ns after CLK falls,
+so that setup depends on the low phase: from a settled low phase it was
+6 ps to 10 ps shorter at ss, and with a 2 ns low phase about 4 ps longer.
+Near its setup limit the enable latch resolves slowly: at
 ss_100C_1v60, with DE rising 0.75 ns before a 500 ps clock edge, the cell
 stores DE more than 2.5 ns after the edge. The characteriser therefore reads
 the stored bit 6 ns after the edge under test. On an ignored clock the CLK
