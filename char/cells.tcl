@@ -277,6 +277,62 @@ proc cells::constraint_cases {description pin edge kind} {
     return $cases
 }
 
+# For a CLK pulse level (high or low), returns the states in which a pulse
+# must store a new bit: {stored side enable}, side every state of the data
+# pins in which Q toggles, for each stored bit. enable is the level that a
+# gated cell's enable latch holds through the high phase at the start of
+# the run. Before a low pulse it may be either: held open, as in a counter
+# bit that counts, the master is shut while D moves, and the low phase must
+# open it and let it take D; held shut, the master follows D all along.
+proc cells::pulse_cases {description level} {
+    set pins {}
+    foreach name [dict get $description inputs] {
+        if {$name ne "CLK"} {
+            lappend pins $name
+        }
+    }
+    set gated [expr {[dict size [dict get $description enable_nodes]] > 0}]
+    set count [llength $pins]
+    set cases {}
+    foreach stored {0 1} {
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set side [dict create]
+            for {set i 0} {$i < $count} {incr i} {
+                dict set side [lindex $pins $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+            }
+            if {[next_state $description [dict merge $side [dict create Q $stored]]] == $stored} {
+                continue
+            }
+            set enables [list [enable $description $side]]
+            if {$gated && $level eq "low"} {
+                set enables {1 0}
+            }
+            foreach enable $enables {
+                lappend cases [list $stored $side $enable]
+            }
+        }
+    }
+
+    # The data path's own states lead
+    set first {}
+    set rest {}
+    foreach case $cases {
+        set side [lindex $case 1]
+        set on_path [expr {[dict get $side D] != [lindex $case 0]}]
+        dict for {pin level} [dict get $description data_path] {
+            if {[dict get $side $pin] != $level} {
+                set on_path 0
+            }
+        }
+        if {$on_path} {
+            lappend first $case
+        } else {
+            lappend rest $case
+        }
+    }
+    return [concat $first $rest]
+}
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------

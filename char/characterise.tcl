@@ -643,44 +643,73 @@ proc char::find {evaluate seed label {width ""}} {
 # ----------------------------------------------------------------------------
 
 # A high pulse must let the slave take the new bit before CLK falls; a low
-# pulse must let the master take it before CLK rises. Both store a 1 over a
-# 0, D high from the start.
-proc char::pulse_run {level width clock_slew} {
+# pulse must let the master take it before CLK rises. A run starts with CLK
+# high, as after the edge that stored the bit, and the pins stand at the
+# case's levels throughout. A high pulse follows a low phase as long as
+# that of the constraint runs. Before a low pulse a gated cell's enable
+# latch holds the case's enable through the first high phase.
+proc char::pulse_run {level width clock_slew case} {
     variable job
     variable lead
-    set description [dict get $job description]
-    store 0
+    variable low_phase
+    lassign $case stored side enable
+    store $stored $enable
 
     set half [expr {[wave::ramp_time $clock_slew] / 2.0}]
-    set first [expr {$lead + $half}]
+    set fall [expr {$lead + $half}]
     if {$level eq "high"} {
-        set pins [dict create CLK [list 0 [list [list $first 1 $clock_slew] [list [expr {$first + $width}] 0 $clock_slew]]]]
-        set edge $first
-        set stop [expr {$first + $width + $half + 1.5}]
+        set edge [expr {$fall + $low_phase}]
+        set events [list [list $fall 0 $clock_slew] [list $edge 1 $clock_slew] \
+            [list [expr {$edge + $width}] 0 $clock_slew]]
+        set stop [expr {$edge + $width + $half + 1.5}]
     } else {
-        set edge [expr {$first + $width}]
-        set pins [dict create CLK [list 1 [list [list $first 0 $clock_slew] [list $edge 1 $clock_slew]]]]
+        set edge [expr {$fall + $width}]
+        set events [list [list $fall 0 $clock_slew] [list $edge 1 $clock_slew]]
         set stop [expr {$edge + $half + 1.5}]
     }
-    dict for {pin value} [dict get $description data_path] {
+    set pins [dict create CLK [list 1 $events]]
+    dict for {pin value} $side {
         dict set pins $pin [list $value {}]
     }
-    dict set pins D [list 1 {}]
-    return [judged_run $pins $edge $stop rise]
+    return [judged_run $pins $edge $stop [expr {$stored ? "fall" : "rise"}]]
 }
 
-proc char::pulse_search {level clock_slew seed settled} {
+# The judgement of one case at a width, as a command prefix that takes the
+# width and returns {pass metric}
+proc char::pulse_evaluator {level clock_slew settled case} {
     variable job
-    set expectation [dict create bit 1 toggles 1]
-    set evaluate [list apply {{level clock_slew expectation reference vdd width} {
+    set expected [expr {![lindex $case 0]}]
+    set reference [dict get $settled $clock_slew [expr {$expected ? "rise" : "fall"}]]
+    set expectation [dict create bit $expected toggles 1]
+    return [list apply {{level clock_slew case expectation reference vdd width} {
         if {$width <= 0} {
             return [list 0 ""]
         }
-        set measured [char::pulse_run $level $width $clock_slew]
+        set measured [char::pulse_run $level $width $clock_slew $case]
         return [search::judge $measured $expectation $reference $vdd]
-    }} $level $clock_slew $expectation $settled [dict get $job vdd]]
-    set label "$level pulse width at clock slew $clock_slew ns"
-    return [find $evaluate $seed $label]
+    }} $level $clock_slew $case $expectation $reference [dict get $job vdd]]
+}
+
+proc char::pulse_search {level clock_slew seed settled case} {
+    variable job
+    lassign $case stored side enable
+    set label "$level pulse width storing [expr {!$stored}] with [join [lmap {name value} $side {string cat $name=$value}] { }]"
+    if {[dict size [dict get $job description enable_nodes]] > 0} {
+        append label " gate [expr {$enable ? "open" : "shut"}] before"
+    }
+    append label " at clock slew $clock_slew ns"
+    return [find [pulse_evaluator $level $clock_slew $settled $case] $seed $label]
+}
+
+# The greatest width over the cases, by worst_of. Returns {width worst}.
+proc char::worst_pulse {cases level clock_slew seed settled} {
+    set search [list apply {{level clock_slew settled case seed} {
+        lindex [char::pulse_search $level $clock_slew $seed $settled $case] 0
+    }} $level $clock_slew $settled]
+    set check [list apply {{level clock_slew settled case width} {
+        lindex [{*}[char::pulse_evaluator $level $clock_slew $settled $case] $width] 0
+    }} $level $clock_slew $settled]
+    return [worst_of $cases $seed $search $check]
 }
 
 # ----------------------------------------------------------------------------
@@ -945,11 +974,15 @@ proc char::main {cell corner_name netlist lef folder} {
         }
     }
 
+    # Each width is the greatest over every case of its level, and the case
+    # that was worst at one clock slew is searched first at the next.
     foreach level {high low} {
+        set cases [cells::pulse_cases $description $level]
         set widths {}
         foreach clock_slew $constraint_slews {
             set seed [expr {[llength $widths] == 0 ? 0.3 : [lindex $widths end]}]
-            lassign [pulse_search $level $clock_slew $seed [dict get $settled $clock_slew rise]] width steps
+            lassign [worst_pulse $cases $level $clock_slew $seed $settled] width worst
+            set cases [concat [list $worst] [lsearch -all -inline -exact -not $cases $worst]]
             dict set figures pulse $level $clock_slew $width
             lappend widths $width
         }

@@ -508,6 +508,12 @@ energy bench in step 5 found C3.
      - high
      - Select pins searched in every wrong-bit state, after a 4 ns low phase.
      - make probe
+   * - C5
+     - A CLK low phase 5 ps past the Liberty width, with the gate open
+       through the high phase as in counting, pushed clock-to-Q 22 % out.
+     - medium
+     - Width runs cover every toggling state, gate open or shut.
+     - make probe
 
 8. Review After Step 4
 ======================

@@ -525,6 +525,109 @@ test start-enable-recirc {a cell without an enable latch always starts with the 
     started_with $sedff {0 0 {D 1 DE 0 SCD 0} 0 0 0} SCE fall
 } -result {0 0}
 
+# ----------------------------------------------------------------------------
+# Pulse widths
+# ----------------------------------------------------------------------------
+
+test pulse-cases-counting {a gated low pulse starts with the counting state, its gate open, then shut} -body {
+    set cases [cells::pulse_cases $gated low]
+    list [llength $cases] [lrange $cases 0 1]
+} -result {24 {{0 {D 1 DE 1 SCD 0 SCE 0} 1} {0 {D 1 DE 1 SCD 0 SCE 0} 0}}}
+
+test pulse-cases-toggle {every pulse case stores a new bit, at both stored levels} -body {
+    set wrong 0
+    set stored {}
+    foreach case [cells::pulse_cases $gated low] {
+        lassign $case bit side
+        lappend stored $bit
+        if {[cells::next_state $gated [dict merge $side [dict create Q $bit]]] == $bit} {
+            incr wrong
+        }
+    }
+    list $wrong [lsort -unique $stored]
+} -result {0 {0 1}}
+
+test pulse-cases-high {a gated high pulse takes the enable of its state alone} -body {
+    set cases [cells::pulse_cases $gated high]
+    list [llength $cases] [lsort -unique [lmap case $cases {lindex $case 2}]]
+} -result {12 1}
+
+test pulse-cases-recirc {a cell without an enable latch has one case a state, with the enable at 0} -body {
+    set cases [cells::pulse_cases $sedff low]
+    list [llength $cases] [lsort -unique [lmap case $cases {lindex $case 2}]] [lindex $cases 0]
+} -result {12 0 {0 {D 1 DE 1 SCD 0 SCE 0} 0}}
+
+# The simulator is replaced by a cell that stores the new bit, with its
+# settled delay, from a width given for each case up.
+proc pulse_with {boundaries cases} {
+    set saved [expr {[info exists char::job] ? $char::job : {}}]
+    set saved_searches $char::searches
+    rename char::pulse_run saved_pulse_run
+    proc char::pulse_run {level width clock_slew case} {
+        set stored [lindex $case 0]
+        if {$width >= [dict get $::boundaries $case]} {
+            return [dict create bit [expr {!$stored}] delay 0.5 low 0.0 high 1.8]
+        }
+        return [dict create bit $stored low 0.0 high 1.8]
+    }
+    set ::boundaries $boundaries
+    set char::job [dict create vdd 1.8 description $::gated]
+    set settled {0.01 {rise 0.5 fall 0.5}}
+    set failed [catch {char::worst_pulse $cases low 0.01 0.3 $settled} result]
+    rename char::pulse_run {}
+    rename saved_pulse_run char::pulse_run
+    set char::job $saved
+    set char::searches $saved_searches
+    if {$failed} {
+        error $result
+    }
+    lassign $result width worst
+    list [expr {$width >= 0.6 && $width <= 0.602}] $worst
+}
+
+set open_case {0 {D 1 DE 1 SCD 0 SCE 0} 1}
+set shut_case {0 {D 1 DE 1 SCD 0 SCE 0} 0}
+
+test pulse-worst-second {the greater width of a later case is kept} -body {
+    pulse_with [dict create $open_case 0.6 $shut_case 0.45] [list $shut_case $open_case]
+} -result [list 1 $open_case]
+
+test pulse-worst-first {the greater width of the first case is kept} -body {
+    pulse_with [dict create $open_case 0.6 $shut_case 0.45] [list $open_case $shut_case]
+} -result [list 1 $open_case]
+
+# The CLK events and the starting state of one pulse run
+proc pulse_events {level width case} {
+    set saved [expr {[info exists char::job] ? $char::job : {}}]
+    rename char::judged_run saved_judged_run
+    rename char::store saved_store
+    proc char::judged_run {pins edge stop direction} {
+        set ::events [list [format %.4f $edge] $direction \
+            [lindex [dict get $pins CLK] 0] {*}[lmap event [lindex [dict get $pins CLK] 1] {format "%.4f:%d" {*}[lrange $event 0 1]}]]
+        return {}
+    }
+    proc char::store {bit {enable 0}} {set ::started [list $bit $enable]}
+    set char::job [dict create vdd 1.8 description $::gated]
+    set failed [catch {char::pulse_run $level $width 0.01 $case} result]
+    rename char::judged_run {}
+    rename char::store {}
+    rename saved_judged_run char::judged_run
+    rename saved_store char::store
+    set char::job $saved
+    if {$failed} {
+        error $result
+    }
+    list $::started $::events
+}
+
+test pulse-run-low {a low pulse starts with CLK high and the gate as the case holds it} -body {
+    pulse_events low 0.5 $open_case
+} -result {{0 1} {0.8083 rise 1 0.3083:0 0.8083:1}}
+
+test pulse-run-high {a high pulse follows a 4 ns low phase, storing 0 over 1} -body {
+    pulse_events high 0.25 {1 {D 0 DE 1 SCD 0 SCE 0} 1}
+} -result {{1 1} {4.3083 fall 1 0.3083:0 4.3083:1 4.5583:0}}
+
 test corner-name {a corner is read from its name} -body {
     cells::corner ss_100C_1v60
 } -result {name ss_100C_1v60 process ss temp 100 vdd 1.6}

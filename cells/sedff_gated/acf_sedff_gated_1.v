@@ -27,8 +27,8 @@ module acf_sedff_gated_1 (
         $setuphold(posedge CLK, DE, 0.5357, -0.2297);
         $setuphold(posedge CLK, SCD, 0.1537, 0.1295);
         $setuphold(posedge CLK, SCE, 0.5297, 0.1454);
-        $width(posedge CLK, 0.2324);
-        $width(negedge CLK, 0.5523);
+        $width(posedge CLK, 0.2262);
+        $width(negedge CLK, 0.6179);
     endspecify
 
 endmodule

@@ -27,8 +27,8 @@ module acf_sedff_recirc_1 (
         $setuphold(posedge CLK, DE, 0.6282, -0.2453);
         $setuphold(posedge CLK, SCD, 0.3417, -0.1354);
         $setuphold(posedge CLK, SCE, 0.4180, -0.1343);
-        $width(posedge CLK, 0.3003);
-        $width(negedge CLK, 0.4992);
+        $width(posedge CLK, 0.3026);
+        $width(negedge CLK, 0.5002);
     endspecify
 
 endmodule

@@ -22,7 +22,7 @@ Built files go under build/ only. The committed LEF, Liberty (lib/) and Verilog 
 
 Every constraint point starts from a seed taken from its neighbours in the grid. Inside the grid three neighbours give the seed and the first bracket is 8 ps wide. Along the first row and column the steps come from the setup grid of the same pin and edge turned over (for a hold), or from the last grid of the same kind, and the first bracket is 50 ps wide. A ladder of runs from the seed finds the bracket, one end failing and one passing, and the search then bisects it, straddling an estimate from the clock-to-Q push-out where it has one, until it is no wider than 2 ps or a tenth of the limit, whichever is smaller, and never under 0.1 ps. The passing end is written. A search that does not close in 12 runs, or a ladder that finds no bracket in 20, stops the job with the cell, corner, pin and point named.
 
-A data pin (D, SCD) is searched in the states in which it decides the stored bit and Q toggles, one case for each level that it stores. A select pin (DE, SCE) is searched in every state of the other pins in which a change too near the edge can store a wrong bit, whether Q then toggles or must hold. In a gated cell the clock gate and the scan mux read SCE apart, so with DE low a late fall of SCE leaves the gate open while the mux already passes D, and the cell stores D even where SCD equals Q. Those states are cases too. Where SCD equals Q, the old level of SCE stores the right bit as well, so such a state fails only in a window of offsets and passes on both sides of it. A window variant therefore never leads the search at a point: it is run at the answer of the others and, where it fails there, searched upwards from that answer. A window that lay wholly above that answer would not be seen, and `make probe` (below) runs the gated cell's window states at the Liberty's limit. Every case has one variant for each state of the pins that the logic ignores. At each point the variant that was worst at the last point is searched, every other one is run once at its answer, and a variant that fails there is searched in turn, so the greatest limit is kept. Every constraint run starts with CLK high, as after the edge that stored the bit, and CLK falls 4 ns before the edge under test, so that the master and a gated cell's enable latch open as they do in use. The clock NAND of acf_sedff_gated_1 has an internal node that floats while CLK is low and is still charging several ns after CLK falls. Runs that started in a settled low phase, from an operating point with CLK low, put the setup of SCE falling with DE low at ss_100C_1v60 6 ps to 10 ps short of what a 4 ns low phase needs, and a 2 ns low phase moved it about 4 ps further in one state. The constraints therefore hold for a low phase of at least 4 ns before the rising edge. A run in which Q must switch ends 0.5 ns after the clock edge plus 1.10 times the settled clock-to-Q, where its push-out is decided. A run in which Q must hold keeps a 6 ns tail, because a late wrong bit, such as the gated cell's enable latch resolving slowly near its setup, shows only there.
+A data pin (D, SCD) is searched in the states in which it decides the stored bit and Q toggles, one case for each level that it stores. A select pin (DE, SCE) is searched in every state of the other pins in which a change too near the edge can store a wrong bit, whether Q then toggles or must hold. In a gated cell the clock gate and the scan mux read SCE apart, so with DE low a late fall of SCE leaves the gate open while the mux already passes D, and the cell stores D even where SCD equals Q. Those states are cases too. Where SCD equals Q, the old level of SCE stores the right bit as well, so such a state fails only in a window of offsets and passes on both sides of it. A window variant therefore never leads the search at a point: it is run at the answer of the others and, where it fails there, searched upwards from that answer. A window that lay wholly above that answer would not be seen, and `make probe` (below) runs the gated cell's window states at the Liberty's limit. Every case has one variant for each state of the pins that the logic ignores. At each point the variant that was worst at the last point is searched, every other one is run once at its answer, and a variant that fails there is searched in turn, so the greatest limit is kept. Every constraint run starts with CLK high, as after the edge that stored the bit, and CLK falls 4 ns before the edge under test, so that the master and a gated cell's enable latch open as they do in use. The clock NAND of acf_sedff_gated_1 has an internal node that floats while CLK is low and is still charging several ns after CLK falls. Runs that started in a settled low phase, from an operating point with CLK low, put the setup of SCE falling with DE low at ss_100C_1v60 6 ps to 10 ps short of what a 4 ns low phase needs, and a 2 ns low phase moved it about 4 ps further in one state. The constraints therefore hold for a low phase of at least 4 ns before the rising edge. A pulse-width run also starts with CLK high and the pins at the levels of its case, which is every state in which the pulse stores a new bit, for both stored bits. A high pulse follows a 4 ns low phase. Before a low pulse, a gated cell's enable latch holds either level through the first high phase: held open, as in a counter bit that counts, the master is shut while D moves and the low phase must open it and let it take D; held shut, the master follows D all along. The greatest width over those cases is kept. A run in which Q must switch ends 0.5 ns after the clock edge plus 1.10 times the settled clock-to-Q, where its push-out is decided. A run in which Q must hold keeps a 6 ns tail, because a late wrong bit, such as the gated cell's enable latch resolving slowly near its setup, shows only there.
 
 `make char-sidebyside` runs the characteriser of an older commit (OLD_CHAR, by default bc309bf) and the present one side by side on acf_sedff_gated_1 at ss_100C_1v60 and acf_sedff_recirc_1 at tt_025C_1v80. char/jobtime.tcl prints each job's transients and CPU time, and char/libdiff.tcl the largest change of every kind of Liberty value between the two.
 
@@ -32,7 +32,7 @@ The table below gives what each part of the Liberty holds.
 | --- | --- |
 | CLK to Q | delay at 50 %, slew from 20 % to 80 %, straight input ramps, 7 clock slews by 6 loads |
 | setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD, to 2 ps or a tenth of the limit; the worst over the states above |
-| pulse width | the least CLK high and low widths by the same criterion |
+| pulse width | the least CLK high and low widths by the same criterion, the greatest over the states below |
 | capacitance | input charge over the swing at 0.053 ns slew, the greater of the clock states for CLK |
 | leakage | operating point of every input state and stored bit, every source counted, at ngspice's default gmin as signoff uses |
 | energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, D also with the enable off ("!SCE&!DE"), and the extra energy of a clock edge that switches Q less the load's C V^2 |
