@@ -120,7 +120,7 @@ magic/draw/acf_sedff_gated_1.py.
 
 The figures below come from the Liberty that ``make lib`` writes from the
 sign-off netlists (lib/acf__tt_025C_1v80.lib and lib/acf__ss_100C_1v60.lib as
-committed in edf7ec5, which CI rebuilds and compares on every commit), beside
+committed in 7f6045a, which CI rebuilds and compares on every commit), beside
 those of acf_sedff_recirc_1.
 Delays, constraints and widths are read at 0.15 ns slews and 5 fF on Q, as
 char/verilog.tcl reads them for the Verilog models, and a constraint is the
@@ -152,8 +152,8 @@ Q unchanged at 0.122 ns slew, in the Liberty's two enable states.
 | Setup / hold of SCD (ns)      | 0.154 / 0.129     | 0.262 / 0.209     |
 |                               | 0.342 / -0.135    | 0.584 / -0.260    |
 +-------------------------------+-------------------+-------------------+
-| CLK width, high / low (ns)    | 0.232 / 0.552     | 0.447 / 0.916     |
-|                               | 0.300 / 0.499     | 0.556 / 0.818     |
+| CLK width, high / low (ns)    | 0.226 / 0.618     | 0.431 / 1.018     |
+|                               | 0.303 / 0.500     | 0.558 / 0.822     |
 +-------------------------------+-------------------+-------------------+
 | Mean leakage (nW)             | 0.105 / 0.087     | 0.105 / 0.082     |
 +-------------------------------+-------------------+-------------------+
@@ -172,6 +172,11 @@ low for 4 ns before the edge. The NAND's node between its two n-devices
 floats while CLK is low and is still charging several ns after CLK falls,
 so that setup depends on the low phase: from a settled low phase it was
 6 ps to 10 ps shorter at ss, and with a 2 ns low phase about 4 ps longer.
+The least CLK low width is set by a cell that counts: the gate stays open
+through the high phase, so the master is shut while D moves, and the low
+phase must open the master and let it take D before CLK rises. At 0.5 ns
+and 1.5 ns clock slews a low phase after a high phase with the gate shut is
+longer still, because the enable latch must then open the gate within it.
 Near its setup limit the enable latch resolves slowly: at
 ss_100C_1v60, with DE rising 0.75 ns before a 500 ps clock edge, the cell
 stores DE more than 2.5 ns after the edge. The characteriser therefore reads
@@ -199,16 +204,16 @@ Liberty at that corner. Before every rising edge, en must also lie within
 off its rail by a fighting device still gates the clock, but it draws static
 current through the fight and has lost part of its noise margin.
 
-The table below gives the runs of ``make glitch`` on commit a27e904.
-Every event passed at both corners.
+The table below gives the runs of ``make glitch`` on the tree of commit
+7f6045a. Every event passed at both corners.
 
 +--------------+--------+--------+-------------+-------------+---------------+---------+----------+
 | Corner       | Events | Failed | Longest en  | Least CLK   | Farthest en   | Rail    | Run time |
 |              |        |        | settling    | low width   | from its rail | limit   |          |
 +==============+========+========+=============+=============+===============+=========+==========+
-| tt_025C_1v80 | 36     | 0      | 0.345 ns    | 0.459 ns    | under 1 mV    | 0.180 V | 28 s     |
+| tt_025C_1v80 | 36     | 0      | 0.345 ns    | 0.553 ns    | under 1 mV    | 0.180 V | 17 s     |
 +--------------+--------+--------+-------------+-------------+---------------+---------+----------+
-| ss_100C_1v60 | 36     | 0      | 0.563 ns    | 0.808 ns    | under 1 mV    | 0.160 V | 25 s     |
+| ss_100C_1v60 | 36     | 0      | 0.563 ns    | 0.960 ns    | under 1 mV    | 0.160 V | 17 s     |
 +--------------+--------+--------+-------------+-------------+---------------+---------+----------+
 
 Three planted faults rewrite a copy of the sign-off netlist, and the test must
