@@ -155,8 +155,13 @@ Q unchanged at 0.122 ns slew, in the Liberty's two enable states.
 | CLK width, high / low (ns)    | 0.226 / 0.618     | 0.431 / 1.018     |
 |                               | 0.303 / 0.500     | 0.558 / 0.822     |
 +-------------------------------+-------------------+-------------------+
-| Mean leakage (nW)             | 0.105 / 0.087     | 0.105 / 0.082     |
+| Mean leakage at ngspice's     | 0.105 / 0.087     | 0.105 / 0.082     |
+| default gmin (nW)             |                   |                   |
 +-------------------------------+-------------------+-------------------+
+
+Most of the leakage figure is the gmin current of the simulation: in the
+three states of Energy Study, Section 4, the devices of acf_sedff_gated_1
+leak 29 pW to 51 pW of it.
 
 In each two-line cell the gated figure is on the first line and the recirc
 figure on the second. The gated cell pays for its gate on an enabled clock,
