@@ -171,6 +171,21 @@ proc cells::resolve {state stored} {
 # Sensitised states for constraints
 # ----------------------------------------------------------------------------
 
+# Every assignment of 0 and 1 to the pins, as dicts, counting up in binary
+# with the first pin most significant
+proc cells::levels {pins} {
+    set count [llength $pins]
+    set all {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels [dict create]
+        for {set i 0} {$i < $count} {incr i} {
+            dict set levels [lindex $pins $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+        }
+        lappend all $levels
+    }
+    return $all
+}
+
 # The bits that a cell can store when a pin changes about the edge, with the
 # other pins at values (Q the stored bit). Each stage that reads the pin
 # may see either of its levels. In a gated cell the clock gate and the scan
@@ -232,15 +247,10 @@ proc cells::constraint_cases {description pin edge kind} {
     set captured [expr {$kind eq "setup" ? $after : $before}]
     set missed   [expr {!$captured}]
 
-    set count [llength $others]
     set found [dict create]
     foreach level {0 1} {
         foreach stored [list [expr {!$level}] $level] {
-            for {set code 0} {$code < (1 << $count)} {incr code} {
-                set side [dict create]
-                for {set i 0} {$i < $count} {incr i} {
-                    dict set side [lindex $others $i] [expr {($code >> ($count - 1 - $i)) & 1}]
-                }
+            foreach side [levels $others] {
                 set values [dict merge $side [dict create Q $stored]]
                 set right [next_state $description [dict merge $values [dict create $pin $captured]]]
                 if {$right != $level} {
@@ -292,14 +302,9 @@ proc cells::pulse_cases {description level} {
         }
     }
     set gated [expr {[dict size [dict get $description enable_nodes]] > 0}]
-    set count [llength $pins]
     set cases {}
     foreach stored {0 1} {
-        for {set code 0} {$code < (1 << $count)} {incr code} {
-            set side [dict create]
-            for {set i 0} {$i < $count} {incr i} {
-                dict set side [lindex $pins $i] [expr {($code >> ($count - 1 - $i)) & 1}]
-            }
+        foreach side [levels $pins] {
             if {[next_state $description [dict merge $side [dict create Q $stored]]] == $stored} {
                 continue
             }

@@ -203,6 +203,10 @@ test search-garbled-evaluation {an evaluation that returns nonsense is an error}
 
 set sedff [cells::describe acf_sedff_recirc_1]
 
+test levels-order {every assignment of two pins, counting up with the first most significant} -body {
+    cells::levels {A B}
+} -result {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
+
 test cases-data-pin {D rising under setup stores 1, toggles Q, and tries both levels of SCD} -body {
     cells::constraint_cases $sedff D rise setup
 } -result {{1 0 {{DE 1 SCD 0 SCE 0} {DE 1 SCD 1 SCE 0}} 1 1 0}}
