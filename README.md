@@ -32,7 +32,7 @@ The table below gives what each part of the Liberty holds.
 | --- | --- |
 | CLK to Q | delay at 50 %, slew from 20 % to 80 %, straight input ramps, 7 clock slews by 6 loads |
 | setup, hold | the offset at which clock-to-Q has grown by 10 %, or the bit is lost, or (where Q must hold) Q moves by 10 % of VDD, to 2 ps or a tenth of the limit; the worst over the states above |
-| pulse width | the least CLK high and low widths by the same criterion, the greatest over the states below |
+| pulse width | the least CLK high and low widths by the same criterion, the greatest over the states above |
 | capacitance | input charge over the swing at 0.053 ns slew, the greater of the clock states for CLK |
 | leakage | operating point of every input state and stored bit, every source counted, at ngspice's default gmin as signoff uses |
 | energy | CLK with Q unchanged in each enable state, each data pin in the state where it drives the input stage, D also with the enable off ("!SCE&!DE"), and the extra energy of a clock edge that switches Q less the load's C V^2 |
