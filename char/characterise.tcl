@@ -759,8 +759,9 @@ proc char::variants {cases} {
     return [order $variants [lindex $variants 0]]
 }
 
-# The worst variant first, except that a window variant never leads: a
-# search seeded below its window would pass there and never find it.
+# The worst variant or pulse case first, except that a window variant never
+# leads: a search seeded below its window would pass there and never find
+# it. A pulse case has no window flag.
 proc char::order {variants worst} {
     set rest [lsearch -all -inline -exact -not $variants $worst]
     set plain {}
@@ -904,7 +905,7 @@ proc char::close_job {} {
     variable job
     set transients 0
     set seconds 0.0
-    dict for {bit session} [dict get $job sessions] {
+    dict for {state session} [dict get $job sessions] {
         incr transients [ngspice::transients $session]
         set seconds [expr {$seconds + [ngspice::cpu $session]}]
         ngspice::stop $session
@@ -982,7 +983,7 @@ proc char::main {cell corner_name netlist lef folder} {
         foreach clock_slew $constraint_slews {
             set seed [expr {[llength $widths] == 0 ? 0.3 : [lindex $widths end]}]
             lassign [worst_pulse $cases $level $clock_slew $seed $settled] width worst
-            set cases [concat [list $worst] [lsearch -all -inline -exact -not $cases $worst]]
+            set cases [order $cases $worst]
             dict set figures pulse $level $clock_slew $width
             lappend widths $width
         }
